@@ -1,0 +1,41 @@
+# trope-skim: the skimming readout channel.
+#   make trim PED=50 [CORNER=tt]  the main job: the channel trims one pedestal on transistors
+#   make test                     the project's own tests (pytest and the logic's Icarus bench)
+#   make signoff                  the sign-off: `signoff run` on every configuration in signoff/
+#   make sim BENCH=b [CORNER=c]   one bench at one corner, while designing
+
+PYTHON  ?= python3
+PED     ?= 50
+CORNER  ?= tt
+BENCH   ?= channel
+CONFIGS := $(wildcard signoff/*.toml)
+COSIM   := build/rtl/skim_ctrl_cosim.vvp
+
+.PHONY: all rtl trim test signoff sim clean
+
+all: rtl
+
+# The logic as the image that ngspice's d_cosim runs (netlist/ctrl.spice names it).
+rtl: $(COSIM)
+$(COSIM): rtl/skim_ctrl.sv rtl/skim_ctrl_cosim.sv
+	mkdir -p $(dir $@)
+	iverilog -g2012 -o $@ $^
+
+# Generated: the logic's wrapper for ngspice.
+netlist/ctrl.spice: scripts/gen_ctrl.py
+	$(PYTHON) $<
+
+trim: rtl
+	$(PYTHON) scripts/trim.py --ped "$(PED)" --corner $(CORNER)
+
+test: rtl
+	$(PYTHON) -m pytest -q tests
+
+signoff: rtl
+	@for c in $(filter-out %.limits.toml,$(CONFIGS)); do echo "== signoff run $$c"; signoff run $$c || exit 1; done
+
+sim: rtl
+	signoff sim signoff/channel.toml $(BENCH) --corner $(CORNER)
+
+clean:
+	rm -rf build spec

@@ -1,0 +1,100 @@
+channel: the whole channel from power-up trims one pedestal and runs one frame
+* Every analog block at transistor level, the trim logic in Icarus through
+* d_cosim, kit cells on every analog control (netlist/channel.spice).
+*
+* Sequence: VDD ramps in 10 us with RST_N low (the integrator held in reset,
+* the sink starting up); RST_N rises at 150 us; the logic runs one frame at
+* code 128; TRIM rises 1.2 ms into it and is held high to the end (a user who
+* holds TRIM until DONE: one search, not two); eight search frames follow,
+* DONE rises, and the first run frame's V(INT) at the strobe, 2.000 ms after
+* its reset opened, is the result. error_mv = |V(INT) - 1.0 V| there.
+*
+* The bolometer: R_bol = 10 Mohm x 50 nA / ped from the bias rail VBOL to DET,
+* with VBOL = V_DET + 0.5 V so that it carries the pedestal. The bench reads
+* V_DET during power-up (RST_N low, the logic idle): a sample of V(DET) sets
+* the rail until 140 us and is held from then on, so the run has a plain
+* resistor on a fixed rail. (A second transient after `reset` is not possible
+* here: d_cosim keeps its Verilog time across it.) Johnson noise of R_bol in
+* series, seeded trrandom sized from 4kTR.
+
+.include ../netlist/channel.spice
+
+.param ped_na=50
+.param rbol={10meg*50/ped_na}
+.param tbol=300
+.param tnoise=10u
+.param sig_n={sqrt(2*1.380649e-23*tbol*rbol/tnoise)}
+.param tck=15.625u
+.param trel=150u
+.param tcal=140u
+.param ttrim=1.2m
+
+Vdd VDD 0 pwl(0 0 10u {vdd})
+
+* Bench sources, each through its real source impedance.
+Vtgt vtgt_s 0 1.0
+Rtgt vtgt_s VTGT 10k
+Iref 0 IREF pwl(0 0 10u 50n)
+Rref IREF 0 1G
+Cref IREF 0 2p
+Vclk clk_s 0 pulse(0 {vdd} 20u 5n 5n {tck/2-5n} {tck})
+Rclk clk_s CLK 1k
+Vrst rst_s 0 pwl(0 0 {trel} 0 {trel+5n} {vdd})
+Rrst rst_s RST_N 1k
+Vtrim trim_s 0 pwl(0 0 {ttrim} 0 {ttrim+5n} {vdd})
+Rtrim trim_s TRIM 1k
+
+* Bolometer bias rail: tracks V(DET) + 0.5 V until tcal, then holds.
+Bsense det_copy 0 V=v(DET)
+Scal det_copy vhold cal 0 sw_cal
+Vcal cal 0 pwl(0 1 {tcal} 1 {tcal+1u} 0)
+.model sw_cal sw vt=0.5 ron=1k roff=1e16
+Chold vhold 0 1n
+Bbol vbol 0 V=v(vhold)+0.5
+Vjn vbol vbol_n dc 0 trrandom(2 {tnoise} 0 {sig_n} 0)
+Rbol vbol_n DET {rbol}
+
+Xch DET VTGT IREF CLK RST_N TRIM CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 CODE7 DONE VDD 0 channel
+
+.control
+set num_threads=1
+save v(xch.int) v(xch.stb) v(xch.cmp) v(det) v(vhold) v(done) v(vdd)
++ v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7)
+tran 10u 21.2m
+
+* The code on the pins as a number, from each pin against half the supply.
+let half = v(vdd) / 2
+let code = (v(code0) gt half) + 2*(v(code1) gt half) + 4*(v(code2) gt half) + 8*(v(code3) gt half)
+let code = code + 16*(v(code4) gt half) + 32*(v(code5) gt half) + 64*(v(code6) gt half) + 128*(v(code7) gt half)
+let vsd = v(det) - v(xch.int)
+let stbv = v(xch.stb) / v(vdd)
+let cmpv = v(xch.cmp) / v(vdd)
+
+meas tran vdet_v find v(vhold) at=200u
+meas tran vsd_max_v max vsd from=200u to=21.2m
+meas tran t_done when v(done)=0.8 rise=1
+
+* Each frame's strobe: the code it ran, V(INT) at the strobe, CMP after it.
+let n = 1
+repeat 10
+  meas tran ts when stbv=0.5 rise=$&n
+  let tdec = ts + 1.5 * 15.625u
+  meas tran fcode find code at=$&ts
+  meas tran fvint find v(xch.int) at=$&ts
+  meas tran fcmp find cmpv at=$&tdec
+  echo "frame$&n: code $&fcode vint $&fvint cmp $&fcmp t $&ts"
+  let n = n + 1
+end
+
+* The run frame is the tenth: the first after DONE.
+let late = ts - t_done
+if (late < 0) | (late > 2.2m)
+  echo "error: the tenth strobe is not the first run frame's (it is $&late s after DONE)"
+end
+let error_mv = abs(fvint - 1.0) * 1000
+let code_final = fcode
+echo "code_final = $&code_final"
+echo "vint_end_v = $&fvint"
+echo "error_mv = $&error_mv"
+.endc
+.end

@@ -1,0 +1,83 @@
+"""The main job's own parts: the pedestal it accepts and the report it reads."""
+
+import math
+
+import pytest
+
+import trim
+
+FRAMES = [  # a channel log: frame 1 runs 128, eight search frames, frame 10 runs the result
+    (1, 128, 1.0123, 1.0), (2, 128, 1.0456, 1.0), (3, 192, 0.0500, 0.0), (4, 160, 0.0500, 0.0),
+    (5, 144, 0.4100, 0.0), (6, 136, 0.9100, 0.0), (7, 132, 1.1600, 1.0), (8, 134, 1.0350, 1.0),
+    (9, 135, 0.9725, 0.0), (10, 134, 1.0040, 1.0),
+]
+
+
+def log(frames=FRAMES, figures=("code_final = 134", "vint_end_v = 1.0040", "error_mv = 4.0")):
+    lines = ["Circuit: channel", "ts = 2.1e-3"]
+    lines += [f"frame{n}: code {c} vint {v} cmp {p} t {n * 2.09e-3:.6e}" for n, c, v, p in frames]
+    return "\n".join(lines + list(figures)) + "\n"
+
+
+def test_known_log_reads_back():
+    frames, figures = trim.parse_log(log())
+    assert [f["code"] for f in frames] == [128, 128, 192, 160, 144, 136, 132, 134, 135, 134]
+    assert frames[2]["vint"] == pytest.approx(0.05)
+    assert frames[6]["cmp"] == 1.0 and frames[5]["cmp"] == 0.0
+    assert figures["code_final"] == 134 and figures["error_mv"] == pytest.approx(4.0)
+
+
+def test_frames_in_either_order_are_sorted():
+    frames, _ = trim.parse_log(log(frames=list(reversed(FRAMES))))
+    assert [f["n"] for f in frames] == list(range(1, 11))
+    assert frames[0]["code"] == 128 and frames[-1]["code"] == 134
+
+
+@pytest.mark.parametrize("broken", [
+    log(frames=FRAMES[:-1]),                                   # a frame missing
+    log(frames=FRAMES + [FRAMES[3]]),                          # a frame twice
+    log().replace("code 192", "code 19x2"),                    # a garbled code
+    log().replace("code 192", "code 256"),                     # not a code
+    log().replace("vint 0.41 ", "vint nan "),                  # not finite
+    log().replace("frame5: code 144 vint 0.41 ", "frame5: code 144 "),  # a cut line
+    log(figures=("code_final = 134", "vint_end_v = 1.0040")),  # no error_mv
+    log(figures=("code_final = 134", "vint_end_v = 1.0040", "error_mv = x")),
+    "",
+])
+def test_broken_logs_fail(broken):
+    with pytest.raises(trim.ReportError):
+        trim.parse_log(broken)
+
+
+def test_report_names_the_final_code_and_error():
+    frames, figures = trim.parse_log(log())
+    text = "\n".join(trim.report(frames, figures, 50, "tt"))
+    assert "final code 134 (0x86)" in text and "error 4.0 mV" in text
+    assert "outside" not in text
+
+
+@pytest.mark.parametrize("code, side", [(0, "below"), (255, "above")])
+def test_report_says_when_the_pedestal_is_out_of_range(code, side):
+    frames, figures = trim.parse_log(log(figures=(f"code_final = {code}", "vint_end_v = 0.3", "error_mv = 700")))
+    text = "\n".join(trim.report(frames, figures, 70, "tt"))
+    assert f"ended at code {code}" in text and side in text and "outside" in text
+
+
+@pytest.mark.parametrize("text, value", [("50", 50.0), (" 45.5 ", 45.5), ("55", 55.0), ("1e1", 10.0)])
+def test_pedestal_accepts_numbers(text, value):
+    assert trim.pedestal(text) == value
+
+
+@pytest.mark.parametrize("text", [None, "", "  ", "fifty", "50nA", "nan", "inf", "-50", "0", "5", "1e9"])
+def test_pedestal_refuses_what_is_no_pedestal(text):
+    with pytest.raises(ValueError):
+        trim.pedestal(text)
+
+
+@pytest.mark.parametrize("argv", [["--ped", "abc"], [], ["--ped", "nan"]])
+def test_main_refuses_before_any_simulation(argv, monkeypatch, capsys):
+    def no_run(*args, **kwargs):
+        raise AssertionError("a simulation started")
+    monkeypatch.setattr(trim.subprocess, "run", no_run)
+    assert trim.main(argv) == 2
+    assert "trim:" in capsys.readouterr().err
