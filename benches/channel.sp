@@ -15,7 +15,10 @@ channel: the whole channel from power-up trims one pedestal and runs one frame
 * the rail until 140 us and is held from then on, so the run has a plain
 * resistor on a fixed rail. (A second transient after `reset` is not possible
 * here: d_cosim keeps its Verilog time across it.) Johnson noise of R_bol in
-* series, seeded trrandom sized from 4kTR.
+* series, seeded trrandom sized from 4kTR: sigma = sqrt(2 k T R / t_s) for a
+* new sample every t_s = 10 us (white to 50 kHz, far above the 2 ms sinc),
+* its steps offset from the clock's edges (a step on an edge stopped the run
+* with 'timestep too small').
 
 .include ../netlist/channel.spice
 
@@ -23,6 +26,7 @@ channel: the whole channel from power-up trims one pedestal and runs one frame
 .param rbol={10meg*50/ped_na}
 .param tbol=300
 .param tnoise=10u
+.param tdnoise=1.234u
 .param sig_n={sqrt(2*1.380649e-23*tbol*rbol/tnoise)}
 .param tck=15.625u
 .param trel=150u
@@ -51,7 +55,7 @@ Vcal cal 0 pwl(0 1 {tcal} 1 {tcal+1u} 0)
 .model sw_cal sw vt=0.5 ron=1k roff=1e16
 Chold vhold 0 1n
 Bbol vbol 0 V=v(vhold)+0.5
-Vjn vbol vbol_n dc 0 trrandom(2 {tnoise} 0 {sig_n} 0)
+Vjn vbol vbol_n dc 0 trrandom(2 {tnoise} {tdnoise} {sig_n} 0)
 Rbol vbol_n DET {rbol}
 
 Xch DET VTGT IREF CLK RST_N TRIM CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 CODE7 DONE VDD 0 channel
@@ -67,23 +71,21 @@ let half = v(vdd) / 2
 let code = (v(code0) gt half) + 2*(v(code1) gt half) + 4*(v(code2) gt half) + 8*(v(code3) gt half)
 let code = code + 16*(v(code4) gt half) + 32*(v(code5) gt half) + 64*(v(code6) gt half) + 128*(v(code7) gt half)
 let vsd = v(det) - v(xch.int)
-let stbv = v(xch.stb) / v(vdd)
-let cmpv = v(xch.cmp) / v(vdd)
+* Logic levels against 0.8 V, under half of the lowest supply (1.62 V).
+let cmpv = v(xch.cmp) gt 0.8
 
 meas tran vdet_v find v(vhold) at=200u
 meas tran vsd_max_v max vsd from=200u to=21.2m
 meas tran t_done when v(done)=0.8 rise=1
 
 * Each frame's strobe: the code it ran, V(INT) at the strobe, CMP after it.
-let n = 1
-repeat 10
-  meas tran ts when stbv=0.5 rise=$&n
+foreach n 1 2 3 4 5 6 7 8 9 10
+  meas tran ts when v(xch.stb)=0.8 rise=$n
   let tdec = ts + 1.5 * 15.625u
   meas tran fcode find code at=$&ts
   meas tran fvint find v(xch.int) at=$&ts
   meas tran fcmp find cmpv at=$&tdec
-  echo "frame$&n: code $&fcode vint $&fvint cmp $&fcmp t $&ts"
-  let n = n + 1
+  echo "frame$n: code $&fcode vint $&fvint cmp $&fcmp t $&ts"
 end
 
 * The run frame is the tenth: the first after DONE.

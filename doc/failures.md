@@ -34,3 +34,27 @@ One short entry each: what failed, its cause, the fix.
   variable"), so the gate stayed at 0 and the two AC cases were one. Fix:
   copy the value into a variable first (`set vdd_s = "$&vdd_v"`, then
   `alter vrstb dc = $vdd_s`).
+
+## Front end (di_input, integrator, strongarm; benches comparator, frontend)
+
+- **DI input V_SG over the limit at ss, 0 C.** A pfet_01v8 of W/L 2.5-10
+  needed V_SG = 0.94-1.02 V at 50 nA (ss, 0 C), over the 0.95 V that keeps
+  V_DET <= 1.95 V. Cause: the card's ~1 V threshold leaves the device in
+  moderate inversion at that ratio. Fix: W/L = 40 (4 x 50/5 um): V_SG 0.87 V
+  at ss 0 C, 0.69 V at ff 70 C (V_DET 1.69-1.87 V).
+- **Comparator decisions set by the time step, not the input.** At ngspice's
+  reltol of 1e-3 the StrongARM, which resolves mV on 1.8 V swings within
+  ~2 ns, read -5 mV as 1 (20 ns step) or +5 mV as 0 (2 ns step), and the
+  bisected offset wandered from 0 to 30 mV with the step and the latch's
+  prior state. Cause: local truncation error larger than the input. Fix:
+  .option reltol=1e-5 in the comparator bench; the offset then agrees within
+  10 uV at reltol 1e-6, at steps of 2 and 20 ns and for either prior state.
+- **Bolometer current off by 0.6-0.8 nA in the front-end bench.** VBOL was set
+  from one reading of V_DET made at a guessed VBOL; V_DET then moved by
+  n U_T ln(I'/I), so at fast_hot the bolometer carried 50.8 nA against the
+  51 nA stand-in sink and INT never reached 1.0 V (the follower-offset measure
+  failed). Fix: three passes of the reading (0.1 mV apart at the end).
+- **Comparator idle current 69 nA at fast_hot.** The front end drew 0.60 uA
+  against 0.50 uA for the followers. Cause: the latch buffers' and NOR gates'
+  pfet_01v8 at L = 0.15 um each leaked ~20 nA while off at ff, 70 C. Fix: the
+  logic's PMOS at L = 0.3 um (under 1 pA each): 0.505 uA in all.
