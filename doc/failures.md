@@ -58,3 +58,52 @@ One short entry each: what failed, its cause, the fix.
   against 0.50 uA for the followers. Cause: the latch buffers' and NOR gates'
   pfet_01v8 at L = 0.15 um each leaked ~20 nA while off at ff, 70 C. Fix: the
   logic's PMOS at L = 0.3 um (under 1 pA each): 0.505 uA in all.
+
+## skim_sink and mirror_array (benches sink_flat, startup, codesweep)
+
+Figures are from the schematic, by `signoff sim` of the named bench at the
+named corner (the loop's phase margins from an AC run of the loop broken at
+the follower's gate, outside signoff).
+
+- **Start-up injecting at fast_hot: 108.9 nA skimmed for 50.** Cause: the
+  pull-up (two pfet_01v8 pieces W = 0.55 L = 20, gate on D) carried 240 nA
+  with D at 0.37 V and VDD at 1.98 V, more than the replica (W/L 2.5, twice
+  the reference leg) could sink at the leg's level, so SU stayed high and
+  the injector added ~60 nA to IREF. Fix: a four-piece pull-up (133 nA at
+  fast_hot, 34 nA at tt) against a replica of W/L 8.75 (7 x the leg): SU at
+  14 mV, injector off (< 1 fA) at every corner.
+- **Reference loop ringing (phase margin 39 deg with the bench's 2 pF, 26 deg
+  without) at C_D = 4.2 pF.** Cause: a unit is three 19 um pieces in series at
+  1 nA; its current lags its gate by ~20 deg at 10 kHz and ~45 deg at 25 kHz
+  (the chain's inner nodes), so the plan's 3 us loop (crossing ~40 kHz) has
+  no phase left. Fix: C_D = 12.9 pF (80 x 80 um MIM): crossing 8.7-10.3 kHz,
+  62-67 deg at every corner with or without the bench's 2 pF. A resistor in
+  series with C_D (a zero at 9-18 kHz) raised the small-signal margin to
+  75-95 deg but let D swing in the start-up (settling 111-214 us): dropped.
+- **Gate line precharged to VDD took ~50 us to come down.** Cause: above its
+  level the units' gates are in strong inversion (~100 pF), discharged only
+  by the follower's 460 kohm tail. Fix: clamp XCL (nfet_01v8 W 0.42 L 4,
+  gate and drain on VG, source on D) empties it into D, where the leg sinks
+  it; its leak at the operating point is 0.3 pA at fast_hot.
+- **Start-up settling 98.5 us at fast_hot (row 100), 78 at tt.** Cause: from
+  VG = 0 a unit conducts only ~20 us after its gate reaches its level (the
+  chain's inner nodes); the loop overshoots when the legs wake (10 x IREF),
+  D falls ~25 mV below its level and recovers with the loop's 16 us time
+  constant. Tried: a weaker injector (L 8-40: 82-111 us), C_D 9.8 pF (up to
+  112 us), the series zero above. Fix: the follower's tail at 1.5 uA (305
+  kohm) instead of the budget's 1.0 uA, so VG slews down faster when the legs
+  overshoot: 75.4 / 80.1 / 82.3 us at tt / slow_cold / fast_hot (2.0 uA gives
+  60-76 us).
+- **Lower nibble's full scale equal to a whole unit: no step at every 16th
+  code (1.2 pA at tt, -8.6 pA at fast_hot, not monotonic).** Cause: the card's
+  series-stack excess (review R11): the M-2M ladder with its root on VSS
+  carried 5.7-8.7% more than one unit. Fix: the ladder's root NL0 is five unit
+  pieces in parallel to VSS (15 units of conductance in series with it): the
+  ladder carries one unit within 2.5%, steps 42-68 pA (mean 61.4-61.8 pA).
+- **Kit: pfet_01v8 W = 0.42 L = 20 stops ngspice at ss** ("Pclm = -0.001 is not
+  positive", bin pshort_model.41). Fix: W = 0.55 for the long pull-up pieces.
+- **Bench: a false 1.3 nA on INT for 200 us after the precharged start.**
+  Cause: trapezoidal integration of the 300 um output top's charge after the
+  mA start-up transient; and `option method=gear` inside .control is undone
+  by `reset`. Fix: `.option method=gear` in the startup deck; the top's drain
+  current and the source's current then agree within 0.1 pA.
