@@ -111,7 +111,7 @@ def report(frames, figures, ped_na, corner):
 
 def run_log(corner):
     """The run.log that `signoff sim` left for the channel bench at this corner."""
-    logs = sorted((ROOT / "build/signoff").glob(f"*.sim.channel/spec/*{corner}*/run.log"), key=lambda p: p.stat().st_mtime)
+    logs = sorted((ROOT / "build/signoff").glob(f"*.sim.channel/spec/channel/{corner}*/run.log"), key=lambda p: p.stat().st_mtime)
     if not logs:
         raise ReportError(f"signoff sim left no run.log for the channel at {corner}")
     return logs[-1]

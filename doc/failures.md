@@ -107,3 +107,27 @@ the follower's gate, outside signoff).
   mA start-up transient; and `option method=gear` inside .control is undone
   by `reset`. Fix: `.option method=gear` in the startup deck; the top's drain
   current and the source's current then agree within 0.1 pA.
+
+## Channel level, logic and benches
+
+Found while bringing the channel up (bench `channel` at tt, this session).
+
+- **The bench's first run for V_DET could not be followed by the real one.**
+  The plan reads V_DET in a short first run and sets the bolometer's rail with
+  alterparam and reset. Cause: after `reset` the logic in d_cosim kept its
+  Verilog time and state; in a second transient RSTB never rose (a test deck
+  of the logic alone). Fix: the bench samples V(DET) while RST_N is low (the
+  integrator in reset, the logic idle), sets the rail to V_DET + 0.5 V until
+  140 us and holds it from then on, so the run itself has a plain resistor on
+  a fixed rail.
+- **'Timestep too small' at 20 us, on a bridge's output.** Cause: the seeded
+  Johnson-noise source of R_bol stepped every 10 us from t = 0, so one of its
+  steps fell on the clock's first edge. Fix: its steps start 1.234 us late,
+  off the clock's 0.0625 us grid for good.
+- **Every frame figure void on the first full run.** Cause: the post-processing
+  divided the strobe by v(vdd), which is 0 at t = 0 of the supply ramp. Fix:
+  logic levels against 0.8 V, below half of the lowest supply.
+- **The channel ran at twice the cost it needed.** Cause: with XSPICE code
+  models in the circuit ngspice sets trtol to 1 for all of it. Fix:
+  `xtrtol=7` in the configuration's options (the supply bench at tt went
+  from 3 min 41 s to 1 min 29 s, its figure moving by 0.02%).
