@@ -40,7 +40,64 @@ level `netlist/channel.spice`; the logic's wrapper `netlist/ctrl.spice`
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic (the blocks' SPICE netlists with
+junction areas and estimated wire loads; no layout is drawn yet), made by
+`signoff run signoff/channel.toml` on 2026-12-22 at commit 5b61a51 with the
+first-cut blocks, unless the row names another run. Corners: tt (1.8 V,
+27 C); slow_cold (ss, 1.62 V, 0 C, res and cap high); fast_hot (ff, 1.98 V,
+70 C, res and cap low).
+
+| row | bound | figure (worst, where) | from | state |
+|---|---|---|---|---|
+| error_after_trim | <= 100 mV, every corner, 45/50/55 nA | 35.6 mV (fast_hot, 55 nA); 1.6 to 35.6 over the 9 points | schematic, whole channel with the search acting | met |
+| error_after_trim_stretch | <= 50 mV (stretch) | 35.6 mV (fast_hot, 55 nA) | schematic | met |
+| channel_tt | <= 100 mV, tt, 50 nA | 1.6 mV (code 143) | schematic | met |
+| skim_flatness | <= 250 pA, every corner | 44.5 pA (slow_cold) | schematic | met |
+| sink_startup | <= 100 us, every corner | 82.3 us (fast_hot) | schematic | met |
+| reset_ref_stability | >= 60 deg, every corner | 77.3 deg (fast_hot) | schematic | met |
+| supply_current | <= 8 uA, tt | 3.21 uA | schematic | met |
+| output_noise | <= 5 mV rms | not built yet | model | open |
+| mismatch_yield | >= 0.96 of 50 samples, slow_cold | not built yet | model | open |
+| model_agreement | <= 20 mV, tt and slow_cold | not built yet | model | open |
+| logic_bench, logic_reset | 0 failures, 0 unknown outputs | not built yet | Icarus | open |
+| flow_routed, flow_slack_slow, flow_slack_fast | 0 violations, slack >= 0 | not built yet | OpenROAD | open |
+
+The search at tt, 50 nA (the same run; `make trim` prints this table):
+
+| frame | role | code | V(INT) at the strobe | CMP |
+|---|---|---|---|---|
+| 1 | run (half-LSB on) | 128 | 1.721 V | 1 |
+| 2 | search (half-LSB off) | 128 | 1.724 V | 1 |
+| 3 | search | 192 | 0.072 V | 0 |
+| 4 | search | 160 | 0.209 V | 0 |
+| 5 | search | 144 | 0.978 V | 0 |
+| 6 | search | 136 | 1.370 V | 1 |
+| 7 | search | 140 | 1.176 V | 1 |
+| 8 | search | 142 | 1.078 V | 1 |
+| 9 | search | 143 | 1.028 V | 1 |
+| 10 | run (half-LSB on) | 143 | 1.0017 V | 0 (1.6 mV, inside the comparator's offset) |
+
+Final codes over the corners and pedestals (same run): tt 62 / 143 / 224,
+slow_cold 64 / 146 / 227, fast_hot 59 / 139 / 220 for 45 / 50 / 55 nA, so the
+trim range's ends are not reached; V_DET 1.69 to 1.87 V and the input's
+largest V_SD over the search 1.80 V (slow_cold, 45 nA).
+
+Block figures beside the rows, from `signoff sim` of each block bench at
+each corner on 2026-12-22 (`make review-runs` and the block benches; tt /
+slow_cold / fast_hot):
+
+| bench | figure | tt | slow_cold | fast_hot |
+|---|---|---|---|---|
+| comparator | sign at +5 / -5 mV, INT at 1.9 / 0.1 V | 1 0 1 0 | 1 0 1 0 | 1 0 1 0 |
+| comparator | systematic offset, followers and StrongARM (mV) | 0.72 | 0.22 | 1.69 |
+| frontend | V_DET (V), 50 nA | 1.795 | 1.866 | 1.694 |
+| frontend | DI V_SD at INT 1.4 V / at INT 0.05 V (V) | 0.39 / 1.74 | 0.47 / 1.81 | 0.29 / 1.64 |
+| codesweep | LSB, largest / smallest step (pA) | 61.6, 64.8 / 48.3 | 61.4, 66.4 / 48.5 | 61.8, 67.6 / 42.4 |
+| codesweep | b3, b2, b1, b0, half-LSB legs (pA) | 487, 248, 127, 64.7, 33.0 | 485, 247, 126, 64.3, 32.9 | 491, 252, 130, 67.6, 35.7 |
+| codesweep | I(255) / IREF | 1.147 | 1.144 | 1.151 |
+| sink_flat | SUMX (V), output resistance (Gohm) | 0.135, 21.0 | 0.125, 18.5 | 0.153, 26.4 |
+| resetref | INT within 1 mV of VRST after the switch closes (us) | 17.2 | 18.8 | 15.9 |
+| supply | VDD current over a run frame (uA) | 3.21 | 3.18 | 3.27 |
 
 ## Use
 
@@ -74,8 +131,9 @@ signed off. SIGNOFF OPEN means that everything that failed stands in
 `signoff/pending`, the list of rows not met yet and parts not built yet, each
 with its reason; CI prints that list.
 
-`.ci/run` installs what the project uses, runs `make test` and `make signoff`,
-and prints `signoff/pending`.
+`.ci/run` installs what the project uses, runs `make test`, `make signoff` and
+`make review-runs` (the design review's block benches, which hold no row, at
+every corner, their figures printed), and prints `signoff/pending`.
 
 ## Documents
 
