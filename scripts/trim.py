@@ -85,7 +85,7 @@ def parse_log(text):
             figures[match[1]] = number(match[2], match[1])
     if sorted(frames) != list(range(1, 11)):
         raise ReportError(f"the log has frames {sorted(frames)}, not 1 to 10")
-    for name in ("code_final", "vint_end_v", "error_mv"):
+    for name in ("code_final", "vint_end_v", "error_mv", "t_done"):
         if name not in figures:
             raise ReportError(f"the log has no {name}")
     return [frames[n] for n in sorted(frames)], figures
@@ -100,7 +100,7 @@ def report(frames, figures, ped_na, corner):
         cmp = "1" if frame["cmp"] > 0.5 else "0"
         lines.append(f"{frame['n']:>5}  {role:<8} {frame['code']:>5}  {frame['vint']:>13.4f} V  {cmp:>3}")
     code = int(figures["code_final"])
-    lines.append(f"final code {code} (0x{code:02x}); V(INT) at 2 ms in the run frame "
+    lines.append(f"DONE rose at {figures['t_done'] * 1e3:.3f} ms; final code {code} (0x{code:02x}); V(INT) at 2 ms in the run frame "
                  f"{figures['vint_end_v']:.4f} V; error {figures['error_mv']:.1f} mV against 1.0 V")
     if code in (0, 255):
         side = "below" if code == 0 else "above"
@@ -131,14 +131,14 @@ def main(argv=None):
     print("running:", " ".join(command), flush=True)
     done = subprocess.run(command, cwd=ROOT, text=True, capture_output=True)
     sys.stdout.write(done.stdout)
-    if done.returncode != 0:
-        sys.stderr.write(done.stderr)
-        print(f"trim: signoff sim failed (exit {done.returncode})", file=sys.stderr)
-        return 1
+    # signoff sim also exits 1 when the run is whole but misses a row (a
+    # pedestal outside the trim range does): the report is made whenever the
+    # bench's log holds every frame and figure, and only then.
     try:
         frames, figures = parse_log(run_log(args.corner).read_text(errors="replace"))
     except ReportError as error:
-        print(f"trim: {error}", file=sys.stderr)
+        sys.stderr.write(done.stderr)
+        print(f"trim: no report: {error} (signoff sim exit {done.returncode})", file=sys.stderr)
         return 1
     print("\n".join(report(frames, figures, ped_na, args.corner)))
     return 0

@@ -13,7 +13,7 @@ FRAMES = [  # a channel log: frame 1 runs 128, eight search frames, frame 10 run
 ]
 
 
-def log(frames=FRAMES, figures=("code_final = 134", "vint_end_v = 1.0040", "error_mv = 4.0")):
+def log(frames=FRAMES, figures=("t_done = 1.902e-02", "code_final = 134", "vint_end_v = 1.0040", "error_mv = 4.0")):
     lines = ["Circuit: channel", "ts = 2.1e-3"]
     lines += [f"frame{n}: code {c} vint {v} cmp {p} t {n * 2.09e-3:.6e}" for n, c, v, p in frames]
     return "\n".join(lines + list(figures)) + "\n"
@@ -40,8 +40,9 @@ def test_frames_in_either_order_are_sorted():
     log().replace("code 192", "code 256"),                     # not a code
     log().replace("vint 0.41 ", "vint nan "),                  # not finite
     log().replace("frame5: code 144 vint 0.41 ", "frame5: code 144 "),  # a cut line
-    log(figures=("code_final = 134", "vint_end_v = 1.0040")),  # no error_mv
-    log(figures=("code_final = 134", "vint_end_v = 1.0040", "error_mv = x")),
+    log(figures=("t_done = 0.019", "code_final = 134", "vint_end_v = 1.0040")),  # no error_mv
+    log(figures=("t_done = 0.019", "code_final = 134", "vint_end_v = 1.0040", "error_mv = x")),
+    log(figures=("code_final = 134", "vint_end_v = 1.0040", "error_mv = 4.0")),  # DONE never rose
     "",
 ])
 def test_broken_logs_fail(broken):
@@ -52,13 +53,13 @@ def test_broken_logs_fail(broken):
 def test_report_names_the_final_code_and_error():
     frames, figures = trim.parse_log(log())
     text = "\n".join(trim.report(frames, figures, 50, "tt"))
-    assert "final code 134 (0x86)" in text and "error 4.0 mV" in text
+    assert "final code 134 (0x86)" in text and "error 4.0 mV" in text and "DONE rose at 19.020 ms" in text
     assert "outside" not in text
 
 
 @pytest.mark.parametrize("code, side", [(0, "below"), (255, "above")])
 def test_report_says_when_the_pedestal_is_out_of_range(code, side):
-    frames, figures = trim.parse_log(log(figures=(f"code_final = {code}", "vint_end_v = 0.3", "error_mv = 700")))
+    frames, figures = trim.parse_log(log(figures=("t_done = 0.019", f"code_final = {code}", "vint_end_v = 0.3", "error_mv = 700")))
     text = "\n".join(trim.report(frames, figures, 70, "tt"))
     assert f"ended at code {code}" in text and side in text and "outside" in text
 
@@ -81,3 +82,25 @@ def test_main_refuses_before_any_simulation(argv, monkeypatch, capsys):
     monkeypatch.setattr(trim.subprocess, "run", no_run)
     assert trim.main(argv) == 2
     assert "trim:" in capsys.readouterr().err
+
+
+def test_main_reports_a_whole_run_that_missed_a_row(tmp_path, monkeypatch, capsys):
+    """signoff sim exits 1 when a pedestal outside the range misses the row; the report still stands."""
+    folder = tmp_path / "build/signoff/channel.sim.channel/spec/channel/tt_ped_na_70.0"
+    folder.mkdir(parents=True)
+    (folder / "run.log").write_text(log(figures=("t_done = 0.019", "code_final = 255", "vint_end_v = 1.9", "error_mv = 900")))
+    monkeypatch.setattr(trim, "ROOT", tmp_path)
+    monkeypatch.setattr(trim.subprocess, "run", lambda *a, **k: trim.subprocess.CompletedProcess(a, 1, "row missed\n", ""))
+    assert trim.main(["--ped", "70"]) == 0
+    out = capsys.readouterr().out
+    assert "ended at code 255" in out and "outside" in out
+
+
+def test_main_fails_without_a_whole_log(tmp_path, monkeypatch, capsys):
+    folder = tmp_path / "build/signoff/channel.sim.channel/spec/channel/tt_ped_na_50.0"
+    folder.mkdir(parents=True)
+    (folder / "run.log").write_text(log(frames=FRAMES[:4]))
+    monkeypatch.setattr(trim, "ROOT", tmp_path)
+    monkeypatch.setattr(trim.subprocess, "run", lambda *a, **k: trim.subprocess.CompletedProcess(a, 1, "", "ngspice: error\n"))
+    assert trim.main(["--ped", "50"]) == 1
+    assert "no report" in capsys.readouterr().err

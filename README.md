@@ -114,7 +114,8 @@ the eight search frames to the first run frame (`CORNER=slow_cold` or
 `fast_hot` for the other corners), and prints each frame's code, V(INT) at
 the strobe and the comparator's decision, then the final code and the error
 against 1.0 V. A pedestal outside the trim range ends at code 0 or 255 with
-DONE, and the report says so. The run takes several minutes.
+DONE, and the report says so (70 nA at tt ended on code 255 with DONE at
+19.02 ms in a run on 2026-12-22). The run takes about 8 minutes at tt.
 
 `make test` runs the project's own tests: the logic's self-checking Icarus
 bench (frame timing, the search, TRIM held until DONE and re-trims), the
