@@ -131,3 +131,14 @@ Found while bringing the channel up (bench `channel` at tt, this session).
   models in the circuit ngspice sets trtol to 1 for all of it. Fix:
   `xtrtol=7` in the configuration's options (the supply bench at tt went
   from 3 min 41 s to 1 min 29 s, its figure moving by 0.02%).
+- **A tighter tolerance for the channel stopped the logic.** To check the
+  integration and the comparator's decisions at ngspice's default reltol
+  (1e-3), the channel bench was run once at tt, 50 nA with reltol=1e-4: every
+  frame's code and the result agreed (error 1.647 mV against 1.646 mV; V(INT)
+  at the strobes within 1.6 mV), but the run ended with "time reversal in
+  Icarus Shim VPI": d_cosim cannot take back a time step once Icarus has
+  advanced, and the tighter tolerance rejected steps after the logic's
+  events. Only the run frame's CMP differed (1 against 0, at V(INT) 1.6 mV
+  above the target, inside the comparator's offset), and the SAR does not
+  use it. Kept: the channel at the default reltol; the comparator's own
+  bench at 1e-5.
