@@ -42,8 +42,9 @@ level `netlist/channel.spice`; the logic's wrapper `netlist/ctrl.spice`
 
 Every figure below is from the schematic (the blocks' SPICE netlists with
 junction areas and estimated wire loads; no layout is drawn yet), made by
-`signoff run signoff/channel.toml` on 2026-12-22 at commit 5b61a51 with the
-first-cut blocks, unless the row names another run. Corners: tt (1.8 V,
+`signoff run signoff/channel.toml` inside `.ci/run` on a clean clone at
+commit 2cb2a84 on 2026-12-22 (SIGNOFF OPEN, every miss in signoff/pending),
+with the first-cut blocks, unless the row names another run. Corners: tt (1.8 V,
 27 C); slow_cold (ss, 1.62 V, 0 C, res and cap high); fast_hot (ff, 1.98 V,
 70 C, res and cap low).
 
