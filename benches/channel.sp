@@ -8,55 +8,15 @@ channel: the whole channel from power-up trims one pedestal and runs one frame
 * holds TRIM until DONE: one search, not two); eight search frames follow,
 * DONE rises, and the first run frame's V(INT) at the strobe, 2.000 ms after
 * its reset opened, is the result. error_mv = |V(INT) - 1.0 V| there.
-*
-* The bolometer: R_bol = 10 Mohm x 50 nA / ped from the bias rail VBOL to DET,
-* with VBOL = V_DET + 0.5 V so that it carries the pedestal. The bench reads
-* V_DET during power-up (RST_N low, the logic idle): a sample of V(DET) sets
-* the rail until 140 us and is held from then on, so the run has a plain
-* resistor on a fixed rail. (A second transient after `reset` is not possible
-* here: d_cosim keeps its Verilog time across it.) Johnson noise of R_bol in
-* series, seeded trrandom sized from 4kTR: sigma = sqrt(2 k T R / t_s) for a
-* new sample every t_s = 10 us (white to 50 kHz, far above the 2 ms sinc),
-* its steps offset from the clock's edges (a step on an edge stopped the run
-* with 'timestep too small').
+* The sources, the supply ramp and the bolometer (with its rail read from
+* V_DET during power-up): benches/channel_sources.inc.
 
 .include ../netlist/channel.spice
 
-.param ped_na=50
-.param rbol={10meg*50/ped_na}
-.param tbol=300
-.param tnoise=10u
-.param tdnoise=1.234u
-.param sig_n={sqrt(2*1.380649e-23*tbol*rbol/tnoise)}
-.param tck=15.625u
-.param trel=150u
-.param tcal=140u
+.include channel_sources.inc
 .param ttrim=1.2m
-
-Vdd VDD 0 pwl(0 0 10u {vdd})
-
-* Bench sources, each through its real source impedance.
-Vtgt vtgt_s 0 1.0
-Rtgt vtgt_s VTGT 10k
-Iref 0 IREF pwl(0 0 10u 50n)
-Rref IREF 0 1G
-Cref IREF 0 2p
-Vclk clk_s 0 pulse(0 {vdd} 20u 5n 5n {tck/2-5n} {tck})
-Rclk clk_s CLK 1k
-Vrst rst_s 0 pwl(0 0 {trel} 0 {trel+5n} {vdd})
-Rrst rst_s RST_N 1k
 Vtrim trim_s 0 pwl(0 0 {ttrim} 0 {ttrim+5n} {vdd})
 Rtrim trim_s TRIM 1k
-
-* Bolometer bias rail: tracks V(DET) + 0.5 V until tcal, then holds.
-Bsense det_copy 0 V=v(DET)
-Scal det_copy vhold cal 0 sw_cal
-Vcal cal 0 pwl(0 1 {tcal} 1 {tcal+1u} 0)
-.model sw_cal sw vt=0.5 ron=1k roff=1e16
-Chold vhold 0 1n
-Bbol vbol 0 V=v(vhold)+0.5
-Vjn vbol vbol_n dc 0 trrandom(2 {tnoise} {tdnoise} {sig_n} 0)
-Rbol vbol_n DET {rbol}
 
 Xch DET VTGT IREF CLK RST_N TRIM CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 CODE7 DONE VDD 0 channel
 
