@@ -43,7 +43,7 @@ level `netlist/channel.spice`; the logic's wrapper `netlist/ctrl.spice`
 Every figure below is from the schematic (the blocks' SPICE netlists with
 junction areas and estimated wire loads; no layout is drawn yet), made by
 `signoff run signoff/channel.toml` inside `.ci/run` on a clean clone at
-commit 2cb2a84 on 2026-12-22 (SIGNOFF OPEN, every miss in signoff/pending),
+commit ff5da7a on 2026-12-22 (SIGNOFF OPEN, every miss in signoff/pending),
 with the first-cut blocks, unless the row names another run. Corners: tt (1.8 V,
 27 C); slow_cold (ss, 1.62 V, 0 C, res and cap high); fast_hot (ff, 1.98 V,
 70 C, res and cap low).
@@ -84,8 +84,9 @@ trim range's ends are not reached; V_DET 1.69 to 1.87 V and the input's
 largest V_SD over the search 1.80 V (slow_cold, 45 nA).
 
 Block figures beside the rows, from `signoff sim` of each block bench at
-each corner on 2026-12-22 (`make review-runs` and the block benches; tt /
-slow_cold / fast_hot):
+each corner on 2026-12-22 (`make review-runs` in the same CI run, and the
+row benches' own prints; the supply at slow_cold and fast_hot, which has no
+row there, by `signoff sim` at commit 5b61a51). tt / slow_cold / fast_hot:
 
 | bench | figure | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
@@ -135,7 +136,9 @@ with its reason; CI prints that list.
 
 `.ci/run` installs what the project uses, runs `make test`, `make signoff` and
 `make review-runs` (the design review's block benches, which hold no row, at
-every corner, their figures printed), and prints `signoff/pending`.
+every corner, their figures printed), and prints `signoff/pending`. It took
+13 minutes on this project's 8-core machine (CI run at commit ff5da7a); one
+channel run takes 7 to 8 minutes of one core.
 
 ## Documents
 
