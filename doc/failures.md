@@ -4,6 +4,10 @@ One short entry each: what failed, its cause, the fix.
 
 ## reset_ref and bias
 
+Figures are from the schematic: `signoff sim` of the benches stability and
+resetref at the named corner, or device sweeps by hand in ngspice where the
+entry says so (this session).
+
 - **OTA load on pfet_01v8 left the input pair no headroom (caught in the
   device sweep, before the first bench).** Cause: pfet_01v8 (W=2 L=3) needs
   V_SG = 1.03 V at 50 nA at ss, 0 C, so at VDD = 1.62 V the first stage's
@@ -36,6 +40,10 @@ One short entry each: what failed, its cause, the fix.
   `alter vrstb dc = $vdd_s`).
 
 ## Front end (di_input, integrator, strongarm; benches comparator, frontend)
+
+Figures are from the schematic: `signoff sim` of the benches comparator and
+frontend at the named corner, or sizing runs of one device by hand in ngspice
+(the input device's V_SG, the reltol study), this session.
 
 - **DI input V_SG over the limit at ss, 0 C.** A pfet_01v8 of W/L 2.5-10
   needed V_SG = 0.94-1.02 V at 50 nA (ss, 0 C), over the 0.95 V that keeps
