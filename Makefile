@@ -3,7 +3,10 @@
 #   make test                     the project's own tests (pytest and the logic's Icarus bench)
 #   make signoff                  the sign-off: `signoff run` on every configuration in signoff/
 #   make sim BENCH=b [CORNER=c]   one bench at one corner, while designing
-#   make review-runs              the design review's block benches (no row of their own) at every corner
+#   make review-runs              the design review's block benches (no row of their own) at tt (CI)
+#   make review-corners           the same at every corner (recorded in the README, not run by CI)
+#   make crossings                each block's shortest bench at the crossings of the ranges, and the
+#                                 channel once at ff, 70 C, 1.62 V, 55 nA (recorded in doc/crossings.md)
 
 PYTHON  ?= python3
 PED     ?= 50
@@ -17,10 +20,17 @@ COSIM   := build/rtl/skim_ctrl_cosim.vvp
 # frontend (R2), codesweep (R7, R11), resetref (reset recovery). Their
 # figures are printed; each run's log stays under build/signoff/.
 REVIEW_BENCHES := comparator frontend codesweep resetref
-REVIEW_CORNERS := tt slow_cold fast_hot
+# CI runs them at tt; `make review-corners` at every corner.
+REVIEW_CORNERS := tt
 REVIEW_RUNS    := $(addprefix review-,$(REVIEW_BENCHES))
 
-.PHONY: all rtl trim test signoff sim clean review-runs $(REVIEW_RUNS)
+# The crossings of the specification's ranges (signoff/crossings/crossings.toml
+# adds their corners to the channel's configuration); run once, outside CI.
+CROSS_CONFIG   := signoff/crossings/crossings.toml
+CROSS_CORNERS  := ss_cold_high_supply ff_hot_low_supply ff_hot_passives_high ss_cold_passives_low
+CROSS_BENCHES  := startup sink_flat sink_loop stability comparator frontend codesweep resetref
+
+.PHONY: all rtl trim test signoff sim clean review-runs review-corners crossings $(REVIEW_RUNS)
 
 all: rtl
 
@@ -47,12 +57,26 @@ sim: rtl
 	signoff sim signoff/channel.toml $(BENCH) --corner $(CORNER)
 
 review-runs: $(REVIEW_RUNS)
-# One bench's corners run one after another: they share its run folder.
+# Each run has its own folder under build/review/.
 $(REVIEW_RUNS): rtl
 	@for c in $(REVIEW_CORNERS); do \
-	  out=$$(signoff sim signoff/channel.toml $(patsubst review-%,%,$@) --corner $$c 2>&1) || { echo "$$out"; exit 1; }; \
+	  out=$$(signoff sim signoff/channel.toml $(patsubst review-%,%,$@) --corner $$c --out build/review/$(patsubst review-%,%,$@)-$$c 2>&1) || { echo "$$out"; exit 1; }; \
 	  echo "$$out" | head -1; \
 	done
+
+review-corners:
+	$(MAKE) review-runs REVIEW_CORNERS="tt slow_cold fast_hot"
+
+# One run at a time, each in its own folder; the summary lands in
+# build/crossings/summary.txt. A failed run stops the target.
+crossings: rtl
+	@mkdir -p build/crossings; : > build/crossings/summary.txt
+	@for c in $(CROSS_CORNERS); do for b in $(CROSS_BENCHES); do \
+	  out=$$(signoff sim $(CROSS_CONFIG) $$b --corner $$c --out build/crossings/$$b-$$c 2>&1) || { echo "$$out"; exit 1; }; \
+	  echo "$$out" | head -2 | tee -a build/crossings/summary.txt; \
+	done; done
+	@out=$$(signoff sim $(CROSS_CONFIG) channel --corner ff_hot_low_supply --at ped_na=55 --out build/crossings/channel-ff_hot_low_supply 2>&1) || { echo "$$out"; exit 1; }; \
+	  echo "$$out" | head -2 | tee -a build/crossings/summary.txt
 
 clean:
 	rm -rf build spec

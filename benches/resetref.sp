@@ -4,8 +4,9 @@ resetref: the reset reference recovering the 2 pF node in three short frames
 * switch's gate RSTB low for 62.5 us at the start of each frame; before the
 * three resets the 2 pF node INT is held at 0 V, at 1.95 V and at 0 V again
 * by bench pull-down and pull-up devices that open 10 us before the reset.
-* Figures: VRST's idle level, the time from the switch closing until INT
-* stays within 1 mV of VRST's idle level (worst of the three), VRST's largest
+* Figures: VRST's idle level (before the first reset, where the bench is
+* quiet), the time from the switch closing until INT stays within 1 mV of
+* that level (worst of the three; 999 if a reset ends outside it), VRST's largest
 * dip and rise, INT's spread after the three resets, the largest kick on
 * VTGT, the bias mirror's V_SG and output V_SD, its two output currents
 * into their loads, and the block's supply current.
@@ -76,10 +77,14 @@ Rcmp CMP 0 1G
 .control
 set num_threads=1
 tran 20n 650u
-* VRST's idle level before each reset
+* VRST's idle level, read once where the bench is quiet: before the first
+* reset, INT held at 0 V with the switch off. (Read again 0-10 us after the
+* pull-up lets go of INT at 1.95 V, it is not quiet: at ff, 70 C, 1.62 V INT
+* sits above VDD and leaks 13-67 nA through the off switch into VRST, -5 mV;
+* review F5.) Each reset must bring INT within 1 mV of this level.
 meas tran vref1 avg v(vrst) from=10u to=19.9u
-meas tran vref2 avg v(vrst) from=260u to=269.9u
-meas tran vref3 avg v(vrst) from=510u to=519.9u
+let vref2 = vref1
+let vref3 = vref1
 * INT's distance from it while the switch is closed (20-82.5 us etc.)
 let e1 = abs(v(int) - vref1)
 let e2 = abs(v(int) - vref2)

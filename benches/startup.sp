@@ -12,10 +12,11 @@ startup: skim_sink + mirror_array from power-on, from a precharged gate line, an
 * Figures: settle_us (worst of from-0 and from-VDD, from the start of the
 * ramp; row sink_startup <= 100 us), settle_from0_us, settle_fromvdd_us,
 * settle_brownout_us (from the end of the dip, when VDD starts back up),
-* startup_idle_na (the start-up's VDD current, pull-up and injector, once
-* settled, just before the dip in run 1), skim_na (the settled skim).
-* The idle current is read from the pull-up's and the injector's [id]: a
-* schematic probe (an extracted netlist renames the devices).
+* sink_idd_na (the sink's own VDD current once settled, just before the
+* dip in run 1: the gate-line follower, the dump top and the start-up's idle
+* pull-up and injector), skim_na (the settled skim).
+* Every figure comes from a port current (Vint, Vsink), never from a device
+* inside a cell: an extracted netlist renames the devices (review F10).
 
 .include ../netlist/skim_sink.spice
 .include ../netlist/mirror_array.spice
@@ -78,7 +79,9 @@ RB2 0 B2 1k
 RB3 0 B3 1k
 RHALFB 0 HALFB 1k
 
-Xsink INT SUMX DUMPX REFX IREF VG VDD 0 skim_sink
+* The sink's supply through an ammeter.
+Vsink VDD VDDS 0
+Xsink INT SUMX DUMPX REFX IREF VG VDDS 0 skim_sink
 Xarr VG REFX SUMX DUMPX T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14
 + TB0 TB1 TB2 TB3 TB4 TB5 TB6 TB7 TB8 TB9 TB10 TB11 TB12 TB13 TB14
 + B0 B1 B2 B3 BB0 BB1 BB2 BB3 HALF HALFB IAUX 0 mirror_array
@@ -97,7 +100,7 @@ XMaux IAUX IAUX VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=4 as=0.29 ad=0.29 ps=2.58 
 
 .control
 set num_threads=1
-save i(vint) v(vdd) v(vg) v(iref) @m.xsink.xsp4.msky130_fd_pr__pfet_01v8[id] @m.xsink.xsi.msky130_fd_pr__nfet_01v8[id]
+save i(vint) i(vsink) v(vdd) v(vg) v(iref)
 let tdip = 250e-6
 let tup = tdip + 21e-6
 
@@ -106,9 +109,8 @@ tran 0.1u 400u uic
 let isk = -i(vint)
 meas tran iset find isk at=249e-6
 meas tran iend find isk at=399e-6
-meas tran ipu find @m.xsink.xsp4.msky130_fd_pr__pfet_01v8[id] at=249e-6
-meas tran iinj find @m.xsink.xsi.msky130_fd_pr__nfet_01v8[id] at=249e-6
-let startup_idle_na = (ipu + iinj) * 1e9
+meas tran isink find i(vsink) at=249e-6
+let sink_idd_na = isink * 1e9
 let skim_na = iset * 1e9
 let n = length(time)
 let k = 0
@@ -134,7 +136,7 @@ end
 * keep run 1's figures across reset (a new plot hides the old vectors)
 set s_from0 = $&settle_from0_us
 set s_brown = $&settle_brownout_us
-set s_idle = $&startup_idle_na
+set s_idle = $&sink_idd_na
 set s_skim = $&skim_na
 
 * run 2: the gate line precharged to VDD
@@ -163,7 +165,7 @@ echo "settle_us = $&settle_us"
 echo "settle_from0_us = $s_from0"
 echo "settle_fromvdd_us = $&settle_fromvdd_us"
 echo "settle_brownout_us = $s_brown"
-echo "startup_idle_na = $s_idle"
+echo "sink_idd_na = $s_idle"
 echo "skim_na = $s_skim"
 .endc
 .end

@@ -13,8 +13,9 @@
 * reference top and the 50 reference units to VSS. A native NMOS follower
 * (gate D, source VG) drives the ~35 pF of unit gates (~100 pF when VG is
 * high), so the gate line is a follower's output, not a node charged by
-* 50 nA. D = VG + V_GS(native): 0.32 V (fast_hot) to 0.59 V (slow_cold), so
-* the bench's 1 Gohm takes <= 1.2% of IREF.
+* 50 nA. D = VG + V_GS(native): 0.34 V (fast_hot) to 0.61 V (slow_cold),
+* and 0.62 V at ss, 0 C with res and cap low (a crossing), so the bench's
+* 1 Gohm takes <= 1.24% of IREF; the plan's D <= 0.7 V holds (review F7).
 *
 * The loop (D -> follower -> VG -> reference leg -> D) has its dominant pole
 * at D. Its other poles are the units' own: a unit is three 19 um pieces in
