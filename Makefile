@@ -7,8 +7,12 @@
 #   make review-corners           the same at every corner (recorded in the README, not run by CI)
 #   make crossings                each block's shortest bench at the crossings of the ranges, and the
 #                                 channel once at ff, 70 C, 1.62 V, 55 nA (recorded in doc/crossings.md)
+#   make layout                   the drawn core (skim_sink, mirror_array) as GDS in build/layout/
+#   make layout-png               doc/layout.png, the drawn core for the README
 
 PYTHON  ?= python3
+# klayout.db lives in the EDA tools' Python
+PYTHON_EXE ?= python3
 PED     ?= 50
 CORNER  ?= tt
 BENCH   ?= channel
@@ -50,7 +54,7 @@ trim: rtl
 test: rtl
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl
+signoff: rtl layout
 	@for c in $(filter-out %.limits.toml,$(CONFIGS)); do echo "== signoff run $$c"; signoff run $$c || exit 1; done
 
 sim: rtl
@@ -77,6 +81,15 @@ crossings: rtl
 	done; done
 	@out=$$(signoff sim $(CROSS_CONFIG) channel --corner ff_hot_low_supply --at ped_na=55 --out build/crossings/channel-ff_hot_low_supply 2>&1) || { echo "$$out"; exit 1; }; \
 	  echo "$$out" | head -2 | tee -a build/crossings/summary.txt
+
+.PHONY: layout layout-png
+# The drawn core: layout/draw.py writes build/layout/skim_sink.gds and
+# build/layout/mirror_array.gds (signoff/skim_core.toml reads them).
+layout:
+	$(PYTHON_EXE) layout/draw.py build/layout
+
+layout-png: layout
+	$(PYTHON_EXE) layout/plot.py build/layout doc/layout.png
 
 clean:
 	rm -rf build spec

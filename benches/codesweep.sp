@@ -12,7 +12,6 @@ codesweep: skim_sink + mirror_array, the skim at every code, INT = 1.0 V
 
 .include ../netlist/skim_sink.spice
 .include ../netlist/mirror_array.spice
-.include ../netlist/wireload.spice
 .include code_drive.inc
 
 Vdd VDD 0 {vdd}
@@ -36,7 +35,6 @@ Xsink INT SUMX DUMPX REFX IREF VG VDD 0 skim_sink
 Xarr VG REFX SUMX DUMPX T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14
 + TB0 TB1 TB2 TB3 TB4 TB5 TB6 TB7 TB8 TB9 TB10 TB11 TB12 TB13 TB14
 + B0 B1 B2 B3 BB0 BB1 BB2 BB3 HALF HALFB IAUX 0 mirror_array
-Xwl SUMX DUMPX REFX IREF VG 0 wl_sink
 
 * Stands for the bias block's input: its PMOS diode on the aux leg.
 XMaux IAUX IAUX VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=4 as=0.29 ad=0.29 ps=2.58 pd=2.58

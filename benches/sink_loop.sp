@@ -21,7 +21,6 @@ sink_loop: loop gain of the skimming sink's reference loop, broken at the array'
 
 .include ../netlist/skim_sink.spice
 .include ../netlist/mirror_array.spice
-.include ../netlist/wireload.spice
 .include code_drive.inc
 
 Vdd VDD 0 {vdd}
@@ -46,7 +45,6 @@ Xarr VGA REFX SUMX DUMPX T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14
 + B0 B1 B2 B3 BB0 BB1 BB2 BB3 HALF HALFB IAUX 0 mirror_array
 Vz VGA VGS dc 0 ac 1
 Iz 0 VGA dc 0 ac 0
-Xwl SUMX DUMPX REFX IREF VGS 0 wl_sink
 
 * Stands for the bias block's input: its PMOS diode on the aux leg.
 XMaux IAUX IAUX VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=4 as=0.29 ad=0.29 ps=2.58 pd=2.58

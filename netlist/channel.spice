@@ -31,7 +31,7 @@ Xctrl CLK RST_N TRIM CMP RSTB STB T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 
 +     TB0 TB1 TB2 TB3 TB4 TB5 TB6 TB7 TB8 TB9 TB10 TB11 TB12 TB13 TB14
 +     B0 B1 B2 B3 BB0 BB1 BB2 BB3 HALF HALFB
 +     CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 CODE7 DONE VDD VSS ctrl
-* Estimated wire loads (netlist/wireload.spice).
-Xwls  SUMX DUMPX REFX IREF VG VSS wl_sink
+* Estimated wire loads of the front end (netlist/wireload.spice); the
+* drawn core (skim_sink, mirror_array) brings its own extracted wiring.
 Xwlf  DET INT VOS VOR VTGT VRST RSTB STB CMP VSS wl_front
 .ends channel

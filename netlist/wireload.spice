@@ -3,16 +3,8 @@
 * floorplan of the column: the array and its sink about 300 um tall, the
 * front end (input, integrator, followers, comparator) beside it, the
 * reference and bias below. A block that is drawn and extracted drops its
-* part here, since its extraction then carries its own wiring.
-
-* Nets of the skimming sink and the mirror array (dropped when both are drawn).
-.subckt wl_sink SUMX DUMPX REFX IREF VG VSS
-C_sumx  SUMX  VSS 40f   $ output bus down the array's 300 um, both sides of the centroid
-C_dumpx DUMPX VSS 40f   $ dump bus beside it, same run
-C_refx  REFX  VSS 15f   $ reference leg's bottom node, one column of the array
-C_iref  IREF  VSS 30f   $ D: from the pin at the array's foot to the follower and start-up
-C_vg    VG    VSS 50f   $ gate line: the array's full height plus the ring of units
-.ends wl_sink
+* part here, since its extraction then carries its own wiring: the skimming
+* sink and the mirror array (drawn by layout/draw.py) have none left here.
 
 * Nets of the front end and the reset reference.
 .subckt wl_front DET INT VOS VOR VTGT VRST RSTB STB CMP VSS
