@@ -7,7 +7,8 @@ channel: the whole channel from power-up trims one pedestal and runs one frame
 * code 128; TRIM rises 1.2 ms into it and is held high to the end (a user who
 * holds TRIM until DONE: one search, not two); eight search frames follow,
 * DONE rises, and the first run frame's V(INT) at the strobe, 2.000 ms after
-* its reset opened, is the result. error_mv = |V(INT) - 1.0 V| there.
+* its reset opened (read just before the comparator fires), is the result.
+* error_mv = |V(INT) - 1.0 V| there.
 * The sources, the supply ramp and the bolometer (with its rail read from
 * V_DET during power-up): benches/channel_sources.inc.
 
@@ -20,11 +21,25 @@ Rtrim trim_s TRIM 1k
 
 Xch DET VTGT IREF CLK RST_N TRIM CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 CODE7 DONE VDD 0 channel
 
+* Simulator: the KLU solver, here in the deck and not in [spice] options (KLU
+* breaks .noise, which other benches of the configuration run): the same time
+* points and V(INT) at every strobe within 0.01 mV as the default solver, with
+* 22 to 31% less CPU. With the clock of channel_sources.inc the whole run at
+* tt, 50 nA took 294 s of CPU and 52,622 time points against 424 s and 60,265
+* (extracted core, 2026-12-22; 453 s against 605 s with both running at once
+* on a busier machine). Not used: bypass=1 (the array's quiet devices skip
+* evaluation, 26% less CPU, but V(INT) moved 61 mV in frame 4 and the search
+* ended one code off) and chgtol=1e-12 (28% fewer points, but the comparator
+* decided wrong 22 mV from the target). Review finding F1.
+.option klu
+
 .control
 set num_threads=1
 save v(xch.int) v(xch.stb) v(xch.cmp) v(det) v(vhold) v(done) v(vdd)
 + v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7)
 tran 10u 21.2m
+* The run's cost in the log: CPU time, Newton iterations and time points.
+rusage time traniter tranpoints accept rejected
 
 * The code on the pins as a number, from each pin against half the supply.
 let half = v(vdd) / 2
@@ -36,14 +51,23 @@ let cmpv = v(xch.cmp) gt 0.8
 
 meas tran vdet_v find v(vhold) at=200u
 meas tran vsd_max_v max vsd from=200u to=21.2m
+* The largest V(DET) and V(INT) over the run, from the held bias rail (200 us)
+* to the end: the input's and the integrating node's headroom (finding F6).
+meas tran vdet_max_v max v(det) from=200u to=21.2m
+meas tran vint_max_v max v(xch.int) from=200u to=21.2m
 meas tran t_done when v(done)=0.8 rise=1
 
 * Each frame's strobe: the code it ran, V(INT) at the strobe, CMP after it.
+* V(INT) is read 20 ns before STB crosses 0.8 V: once the StrongARM fires,
+* it kicks INT up by ~1.6 mV for ~60 ns through the signal follower, and a
+* reading at the crossing itself landed on that spike or not with the time
+* step (frame 8 at tt moved by 1.6 mV between two clock sources).
 foreach n 1 2 3 4 5 6 7 8 9 10
   meas tran ts when v(xch.stb)=0.8 rise=$n
   let tdec = ts + 1.5 * 15.625u
+  let tpre = ts - 20n
   meas tran fcode find code at=$&ts
-  meas tran fvint find v(xch.int) at=$&ts
+  meas tran fvint find v(xch.int) at=$&tpre
   meas tran fcmp find cmpv at=$&tdec
   echo "frame$n: code $&fcode vint $&fvint cmp $&fcmp t $&ts"
 end

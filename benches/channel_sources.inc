@@ -13,7 +13,9 @@
 * series, seeded trrandom sized from 4kTR: sigma = sqrt(2 k T R / t_s) for a
 * new sample every t_s = 10 us (white to 50 kHz, far above the 2 ms sinc),
 * its steps offset from the clock's edges (a step on an edge stopped the run
-* with 'timestep too small').
+* with 'timestep too small'). Its steps are source breakpoints: 14% of the
+* time points but 5% of the Newton iterations (first 3 ms at tt, PULSE clock);
+* kept, since a noise without them would be another realization.
 
 .param ped_na=50
 .param rbol={10meg*50/ped_na}
@@ -33,7 +35,22 @@ Rtgt vtgt_s VTGT 10k
 Iref 0 IREF pwl(0 0 10u 50n)
 Rref IREF 0 1G
 Cref IREF 0 2p
-Vclk clk_s 0 pulse(0 {vdd} 20u 5n 5n {tck/2-5n} {tck})
+* CLK: the edges of pulse(0 vdd 20u 5n 5n tck/2-5n tck), 5 ns linear ramps,
+* the first rising edge starting at 20 us, high from the start of a rising
+* edge to the start of the falling one (tck/2), made by XSPICE's square code
+* model. ngspice lands on the corners of its edges as XSPICE (temporary)
+* breakpoints, which do not cut the next step to a tenth as a source's
+* breakpoint does (a PULSE cost ~20 time points an edge, 80% of the run's;
+* with this source 13% fewer points, 11% fewer Newton iterations, 12 to 15%
+* less CPU, the same codes, V(INT) at the strobes within 0.2 mV but in frame 8,
+* 1.6 mV, where the sample fell on the comparator's kickback in one run and
+* not in the other; review finding F1). Its frequency comes from clk_f: ~0
+* until 20 us - tck/2, then 1/tck, so that its phase puts the first rising
+* edge at 20 us (edges checked within 1 ps of the PULSE's).
+Vclkf clk_f 0 pwl(0 0 {20u-tck/2} 0 {20u-tck/2+1p} 1)
+Aclk clk_f clk_s clk_osc
+.model clk_osc square(cntl_array=[0 1] freq_array=[1e-3 {1/tck}] out_low=0 out_high={vdd}
++ duty_cycle=0.5 rise_time=5n fall_time=5n)
 Rclk clk_s CLK 1k
 Vrst rst_s 0 pwl(0 0 {trel} 0 {trel+5n} {vdd})
 Rrst rst_s RST_N 1k

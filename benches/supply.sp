@@ -14,10 +14,19 @@ Vtrim TRIM 0 0
 
 Xch DET VTGT IREF CLK RST_N TRIM CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 CODE7 DONE VDD 0 channel
 
+* Simulator: the KLU solver, as in the channel bench (in the deck: KLU breaks
+* .noise, which other benches of the configuration run). With it and the clock
+* of channel_sources.inc this run at tt took 94 s of CPU and 11,284 time points
+* against 123 s and 13,100 (both at once, extracted core, 2026-12-22); idd_ua
+* 3.1709 against 3.1703 uA with the PULSE clock (KLU alone: 3.1703).
+.option klu
+
 .control
 set num_threads=1
 save v(xch.rstb) i(vdd)
 tran 10u 4.5m
+* The run's cost in the log: CPU time, Newton iterations and time points.
+rusage time traniter tranpoints accept rejected
 * Frames start where RSTB falls (the reset switch closes); RSTB is low from
 * power-up until the first frame's reset ends, so its first fall starts the
 * second frame.

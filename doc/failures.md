@@ -150,3 +150,72 @@ Found while bringing the channel up (bench `channel` at tt, this session).
   above the target, inside the comparator's offset), and the SAR does not
   use it. Kept: the channel at the default reltol; the comparator's own
   bench at 1e-5.
+
+## The drawn core (layout/draw.py; configuration skim_core)
+
+Found while drawing skim_sink and mirror_array, each by `signoff run
+signoff/skim_core.toml` or `signoff extract` on the cell (this session).
+
+- **Magic's LU.2: n-diffusion more than 15 um from a contacted p-tap.** The
+  first unit drawn had its inner chain nodes too far from any tap. Fix: a
+  p+ tap strip between every pair of unit columns, contacted every 8 um.
+- **licon.1 at the tap ring's corners.** Cause: the contact arrays of two
+  sides overlapped there. Fix: the ring's contacts stop short of the corners.
+- **via.5a and via2.4a: 0.085 um of via enclosure in one direction.** Fix:
+  larger met1 and met2 landing pads.
+- **m3.2: met3 pads wider than their tracks' pitch allowed.** Fix: pads of
+  0.4 x 0.6 um.
+- **LVS: the dump top XTD drawn 120 um wide against 80.** Cause: 30 um
+  fingers where the schematic has four of 20 um. Fix: 20 um fingers.
+- **LVS: "reaches its net only through the substrate".** Cause: the
+  start-up replica's source and the follower tail's VSS end sat on a tap
+  island of their own. Fix: joined to the VSS port in met1 and met2.
+- **met1.6: minimum area.** The narrow source and drain pads of the PMOS
+  pull-up chain were under it. Fix: pads at least 0.37 um long.
+- **res_high_po extracted 306.45 um long against 305.** Cause: Magic takes
+  the resistor's length from the 66/13 marker, the body plus 2 x 0.08 um.
+  Fix: the body drawn 0.16 um shorter.
+
+## The channel run's CPU time (review F1)
+
+Bench `channel` at tt, 50 nA, by `signoff sim` under `/usr/bin/time`, with
+`rusage` in the deck for time points and Newton iterations (this session).
+CPU time moved by +-30% with the machine's load, so each pair compared was
+run at the same time; points and iterations do not depend on load.
+
+- **15.3 CPU-minutes a channel run at the review; 7.1 (425 s) on a quieter
+  machine here.** Cause: ~20 time points at each of the 2,714 clock edges
+  (80% of the run's ~60,000): at a source's breakpoint ngspice restarts its
+  step at a tenth of the last one and doubles it back up, and each point
+  costs ~1.5 ms a Newton iteration over ~700 BSIM4 devices. Fix: KLU in the
+  channel and supply decks (not in [spice] options: KLU breaks .noise):
+  same time points, V(INT) at every strobe within 0.01 mV, 22-31% less CPU;
+  the clock from XSPICE's square code model with the same 5 ns edges
+  through 1 kohm (its corners are XSPICE's temporary breakpoints, which do
+  not cut the step to a tenth): 13% fewer points, 12-15% less CPU. Whole
+  run on the extracted core: 294 s (52,622 points, 179,055 iterations)
+  against 424 s (60,265, 200,942), every frame's code the same.
+- **Tried and dropped: device bypass (`.option bypass=1`).** 26% less CPU,
+  but frame 4's V(INT) moved by +61 mV, frame 5's decision flipped and the
+  search ended on 144, not 143. Cause: a bypassed device keeps the charges
+  of its last evaluation while its voltages still move by up to reltol x V,
+  and the error builds up along INT's ramp.
+- **Tried and dropped: chgtol = 1e-12.** 28% fewer points, 11% less CPU,
+  but the comparator decided CMP = 1 with INT 22 mV under the target in
+  frame 5 and the search ended on 144: the looser charge tolerance relaxes
+  the step control in the latch too.
+- **Tried and dropped: a B-source clock with no breakpoints.** The
+  simulator stepped over the edges (steps of ~2 us), so the pin never saw a
+  5 ns edge.
+- **Small gains not taken** (first 3 ms, iterations): abstol = 1e-12 -1.5%,
+  vntol = 1e-5 -2%. The bolometer noise source without breakpoints cut
+  points by 14% but iterations by 5%, and would be another noise draw: kept.
+- **What is left is ngspice's own step rule.** The kit buf_1 on CLK needs
+  ~0.7 ns steps through each edge, the step may only double a point after
+  that, and the switching point takes 13-14 Newton iterations: a bench
+  change cannot cut the run by 2.5x.
+- **V(INT) at a strobe moved by 1.6 mV with the time step.** Cause: the
+  StrongARM, once it fires, kicks INT up by ~1.6 mV for ~60 ns through the
+  signal follower, and the reading at STB's crossing landed on that spike
+  in one clock source's run and not in the other's. Fix: V(INT) read 20 ns
+  before STB crosses 0.8 V.
