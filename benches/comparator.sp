@@ -1,14 +1,23 @@
-comparator: StrongARM fed by the two followers; sign at +-5 mV and far out, and its systematic offset
+comparator: StrongARM fed by the two followers; sign at +-25 mV and far out, its offset and its kick
 * The integrator block gives the followers (its reset switch held off) and
 * the strongarm compares their outputs. INT is driven through 1 kohm; the
 * target comes from 1.0 V through 10 kohm; STB comes from a kit buf_1 driven
 * by a pulse source with 5 ns edges through 1 kohm; CMP loads a kit buf_1.
 * Clock 64 kHz (P = 15.625 us); each case has two settle cycles, the strobe
 * cycle and the decide cycle, and CMP is read at the end of the decide cycle.
-* Cases in turn, so that CMP must flip each time: +5 mV (1), -5 mV (0),
-* INT at 1.9 V (1), INT at 0.1 V (0).
+* Cases in turn, so that CMP must flip each time: +25 mV (1), -25 mV (0),
+* INT at 1.9 V (1), INT at 0.1 V (0). The step is 25 mV, over 6 sigma of the
+* offset's spread at INT in mismatch samples (sigma <= 4 mV, F2), so that a
+* sample's sign checks test the comparator's function, not its offset; each
+* sample's own offset is printed beside them.
 * offset_mv: the INT - VTGT step at which CMP flips, by bisection over
 * +-50 mV (14 halvings, 6 uV), each run one strobe after a -50 mV strobe.
+* kick_*: at the first strobe of the sign run (INT 25 mV above VTGT), the
+* largest excursion of VTGT and of VOS from their level just before STB
+* rises, over the strobe cycle (rise) and the decide cycle (fall), and how
+* long after the edge it stays above a tenth of its peak. VTGT here has its
+* 10 kohm source and its wire alone (no DI gate, whose ~10 pF in the channel
+* shunts it): the worst case for the target.
 * cmp_dyn_ua: the supply charge of one strobe spread over a 2.094 ms frame.
 * reltol=1e-5: at ngspice's 1e-3 the decision moved by mV with the time step
 * (and even flipped at +-5 mV); at 1e-5 and 1e-6 it agrees within 10 uV.
@@ -21,7 +30,7 @@ comparator: StrongARM fed by the two followers; sign at +-5 mV and far out, and 
 .param P=15.625u
 .param vt=1.0
 * the four INT levels of the sign run; the bisection run uses the first two
-.param v1={vt+5m} v2={vt-5m} v3=1.9 v4=0.1
+.param v1={vt+25m} v2={vt-25m} v3=1.9 v4=0.1
 
 Vdd VDD 0 {vdd}
 * target, quiet, through 10 kohm
@@ -71,20 +80,51 @@ meas tran c3s FIND v(CMP) AT=172.375u
 meas tran c4 FIND v(CMP) AT=249.8u
 meas tran c4s FIND v(CMP) AT=234.875u
 let half = vh/2
-let cmp_p5 = c1 gt half
-let cmp_m5 = c2 gt half
+let cmp_p25 = c1 gt half
+let cmp_m25 = c2 gt half
 let cmp_high = c3 gt half
 let cmp_low = c4 gt half
 * CMP read just after STB falls and at the end of the decide cycle must agree
-let hold_errors = (c1s gt half) ne cmp_p5
-let hold_errors = hold_errors + ((c2s gt half) ne cmp_m5)
+let hold_errors = (c1s gt half) ne cmp_p25
+let hold_errors = hold_errors + ((c2s gt half) ne cmp_m25)
 let hold_errors = hold_errors + ((c3s gt half) ne cmp_high)
 let hold_errors = hold_errors + ((c4s gt half) ne cmp_low)
-echo "cmp_p5 = $&cmp_p5"
-echo "cmp_m5 = $&cmp_m5"
+echo "cmp_p25 = $&cmp_p25"
+echo "cmp_m25 = $&cmp_m25"
 echo "cmp_high = $&cmp_high"
 echo "cmp_low = $&cmp_low"
 echo "hold_errors = $&hold_errors"
+* kick of the first strobe (STB rises at 2P = 31.25 us, falls at 3P)
+meas tran vt0 FIND v(VTGT) AT=31u
+meas tran vs0 FIND v(VOS) AT=31u
+let dvt = v(VTGT) - vt0
+let dvs = v(VOS) - vs0
+let adt = abs(dvt)
+let ads = abs(dvs)
+meas tran kvt MAX adt FROM=31.25u TO=46.8u
+meas tran kvs MAX ads FROM=31.25u TO=46.8u
+meas tran kvtf MAX adt FROM=46.875u TO=62u
+meas tran kvsf MAX ads FROM=46.875u TO=62u
+let kick_vtgt_mv = 1000*kvt
+let kick_vos_mv = 1000*kvs
+let kick_vtgt_fall_mv = 1000*kvtf
+let kick_vos_fall_mv = 1000*kvsf
+let tht = kvt/10
+let ths = kvs/10
+meas tran tkt WHEN adt=tht FALL=LAST FROM=31.25u TO=46.8u
+meas tran tks WHEN ads=ths FALL=LAST FROM=31.25u TO=46.8u
+let thtf = kvtf/10
+meas tran tktf WHEN adt=thtf FALL=LAST FROM=46.875u TO=62u
+let kick_vtgt_fall_ns = 1e9*(tktf - 46.875u)
+let kick_vtgt_ns = 1e9*(tkt - 31.25u)
+let kick_vos_ns = 1e9*(tks - 31.25u)
+echo "kick_vtgt_mv = $&kick_vtgt_mv"
+echo "kick_vtgt_ns = $&kick_vtgt_ns"
+echo "kick_vtgt_fall_mv = $&kick_vtgt_fall_mv"
+echo "kick_vtgt_fall_ns = $&kick_vtgt_fall_ns"
+echo "kick_vos_mv = $&kick_vos_mv"
+echo "kick_vos_ns = $&kick_vos_ns"
+echo "kick_vos_fall_mv = $&kick_vos_fall_mv"
 * dynamic supply charge of the second strobe (strobe and decide cycles, the
 * STB buffer and the CMP load included) over the quiet current before it,
 * spread over one 134-cycle frame (2.094 ms); the second, since before the
