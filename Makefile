@@ -48,7 +48,7 @@ $(COSIM): rtl/skim_ctrl.sv rtl/skim_ctrl_cosim.sv
 netlist/ctrl.spice: scripts/gen_ctrl.py
 	$(PYTHON) $<
 
-trim: rtl
+trim: rtl layout
 	$(PYTHON) scripts/trim.py --ped "$(PED)" --corner $(CORNER)
 
 test: rtl

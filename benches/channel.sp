@@ -35,7 +35,7 @@ Xch DET VTGT IREF CLK RST_N TRIM CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 CODE7
 
 .control
 set num_threads=1
-save v(xch.int) v(xch.stb) v(xch.cmp) v(det) v(vhold) v(done) v(vdd)
+save v(xch.int) v(xch.stb) v(xch.cmp) v(det) v(vhold) v(done) v(vdd) v(vtgt)
 + v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7)
 tran 10u 21.2m
 * The run's cost in the log: CPU time, Newton iterations and time points.
@@ -55,6 +55,11 @@ meas tran vsd_max_v max vsd from=200u to=21.2m
 * to the end: the input's and the integrating node's headroom (finding F6).
 meas tran vdet_max_v max v(det) from=200u to=21.2m
 meas tran vint_max_v max v(xch.int) from=200u to=21.2m
+* The strobes' kick on the target line VTGT (shared by a row's columns):
+* its largest dip under the bench's 1.0 V over the run (review F3).
+meas tran vtgt_min_v min v(vtgt) from=200u to=21.2m
+let vtgt_dip_mv = (1.0 - vtgt_min_v) * 1000
+echo "vtgt_dip_mv = $&vtgt_dip_mv"
 meas tran t_done when v(done)=0.8 rise=1
 
 * Each frame's strobe: the code it ran, V(INT) at the strobe, CMP after it.

@@ -125,3 +125,142 @@ Severity: *breaks* the main function or a binding row; *degrades* a margin;
        arrives; a pulse during a search is ignored); the channel bench holds
        TRIM high to its end. The self-checking logic bench around the model
        (row logic_bench) is not built yet.
+
+Review of the first landing
+---------------------------
+
+Read on the netlists and a channel waveform at tt, 50 nA, and on block
+benches run at every corner and with mismatch samples. Each finding names
+the run that covers it now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 28 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - One channel run took 15.3 CPU-minutes at tt (59,773 time points,
+       ~20 at each clock edge, where a source's breakpoint restarts the
+       step at a tenth); eight of nine channel runs passed their 30-minute
+       time-out in CI.
+     - breaks
+     - KLU in the channel and supply decks (not for .noise); the clock from
+       XSPICE's square code model, same 5 ns edges through 1 kohm at the
+       pin, whose corners do not cut the step to a tenth. 294 s at tt on
+       the extracted core (52,622 points) against 424 s (60,265) on this
+       machine, every frame's code unchanged. Device bypass and a looser
+       chgtol were cheaper but moved decisions (doc/failures.md).
+     - The channel bench logs its CPU, iterations and points (rusage); the
+       README's CPU ledger, measured on this change.
+   * - F2
+     - With mismatch samples the comparator's offset at INT had a sigma of
+       ~10.7 mV at tt and slow_cold (8.8-8.95 mV in this project's own 40
+       samples), and 26-28 of 40 samples failed the bench's own +-5 mV
+       sign checks: the input pair (6/0.6) carried ~85% of the variance.
+     - degrades
+     - Input pair pfet_01v8_lvt 27/2.2 (59 um2), latch 3.2/0.6 and
+       1.5/0.6, followers 24/2.4: sigma 2.67 mV at tt and 2.36 mV at
+       slow_cold (40 samples each). The bench's sign checks at +-25 mV,
+       over 6 sigma, with each sample's offset printed beside them.
+     - Bench ``comparator`` (``--samples 40 --seed 1`` at tt and
+       slow_cold: 0 of 40 fail; the four crossings in doc/crossings.md);
+       each mc_trim sample bisects its own offset (row mismatch_yield).
+   * - F3
+     - Each strobe pulls VTGT (shared by a row's columns) down ~57 mV and
+       DET ~55 mV for well under 1 us at tt, through the replica follower
+       into the DI's gate line.
+     - minor
+     - None taken. With the larger pair (F2) the strobe's fall pulls VTGT
+       down 114 mV and DET 108 mV in the channel at tt, but for ~4 ns (under
+       10% of the dip after 3.8 ns), after the decision, while the frame
+       goes into reset; through the DI's ~1.3 uS that is ~0.6 fC, 0.3 uV on
+       INT. On the way up (STB rising) VTGT moves 7-13 mV for ~0.1 us
+       before the decision, common to both followers. In a row every
+       column strobes on the same edge and brings its own DI gate (~10 pF)
+       to the shared line, so the dip per column does not grow with the
+       row.
+     - Bench ``comparator`` prints the kick on VTGT (kick_vtgt_*) with the
+       bench's VTGT alone (worst case, no DI gate: 208-428 mV for 12-14 ns
+       at the crossings); the channel bench prints the largest dip of
+       VTGT over the whole run (vtgt_dip_mv) at every corner. The 114 and
+       108 mV and the 4 ns above are from a short run of the channel at tt
+       (power-up and the first frame) with V(VTGT) and V(DET) saved.
+   * - F4
+     - Start-up settles in 82.3 us against 100 at fast_hot on the
+       schematic; the drawn gate line adds wiring.
+     - degrades
+     - None needed: on the extracted core (1.99 pF of wiring on VG, 0.63 pF
+       on D) the start-up settles in 77.5 / 81.5 / 84.5 us at tt /
+       slow_cold / fast_hot, and 88.1 us at the worst crossing (ff, 70 C,
+       1.98 V, res and cap high).
+     - Row sink_startup on the extracted core (bench ``startup``) at every
+       corner; doc/crossings.md.
+   * - F5
+     - At ff, 70 C, 1.62 V the resetref bench printed settle_us = 999: it
+       read VRST's idle level just after the pull-up let INT go from
+       1.95 V, while INT, above VDD, leaked 13-67 nA into VRST through the
+       off switch.
+     - minor
+     - VRST's level read once where the bench is quiet (before the first
+       reset); each reset must still bring INT within 1 mV of it before
+       the switch opens, or settle_us is 999.
+     - Bench ``resetref``: 15.1 us at ff, 70 C, 1.62 V; 14.3-20.9 us at the
+       four crossings (doc/crossings.md).
+   * - F6
+     - The channel bench printed V_DET only at power-up; at slow_cold with
+       55 nA DET reaches ~1.92 V and INT ~1.91 V in the first search
+       frames, against the plan's 1.95 V.
+     - minor
+     - The bench prints the largest V(DET) and V(INT) from 200 us to the
+       end (vdet_max_v, vint_max_v).
+     - Bench ``channel``: 1.920 V and 1.909 V at slow_cold, 55 nA (both at
+       the end of frame 2), under 1.95 V.
+   * - F7
+     - The sink's comment gave D = 0.32-0.59 V and <= 1.2% taken by the
+       bench's 1 Gohm; at ss, 0 C with res and cap low D is 0.62 V
+       (1.24%).
+     - minor
+     - Comment corrected; the plan's D <= 0.7 V holds.
+     - Bench ``sink_flat`` prints d_v: 0.621 V at ss_cold_passives_low
+       (doc/crossings.md).
+   * - F8
+     - The array's unit area was to be confirmed by the project's own
+       .noise run before drawing: resize if the skim path left less than
+       10% under the 5 mV row.
+     - degrades
+     - Units kept at 80.9 um2. Bench ``skim_noise`` at fast_hot (code 214,
+       55 nA, window from 0.01 Hz, the reference's 2qI through its
+       simulated transfer, C the whole INT node measured there, 2.00 pF):
+       skim path 3.96 mV (devices 3.29, reference 2.21), with the
+       bolometer and kT/C 4.03 mV, 19% under the row; at the MIM's 1.78 pF
+       alone 4.52 mV. Of the devices' 3.29 mV, the white floor (3.35e-26
+       A2/Hz above ~100 Hz: the output and reference legs' shot noise,
+       which no unit area changes) gives 2.89 mV and the flicker the rest,
+       ~1.6 mV, under a quarter of the variance.
+     - Bench ``skim_noise`` (``signoff sim signoff/channel.toml skim_noise
+       --corner fast_hot``); the noise row itself (output_noise) is not
+       built yet (signoff/pending).
+   * - F9
+     - The sink's reference loop (62-67 deg) was measured once by hand,
+       outside any bench; C_D moved it from 26 to 62 deg, and wiring can
+       move it again.
+     - degrades
+     - Bench ``sink_loop``: the loop broken at the port between skim_sink's
+       VG and mirror_array's VG by double injection, with the bench's
+       reference source (1 Gohm || 2 pF).
+     - Row sink_loop_stability on the extracted core: 66.5 / 67.3 / 66.1
+       deg at tt / slow_cold / fast_hot; 63.2-68.6 deg at the crossings
+       on the schematic.
+   * - F10
+     - The startup bench read two devices inside the sink by their
+       schematic names; an extracted netlist renames them, the measures
+       fail and sink_startup would have no value.
+     - breaks
+     - Every figure of the bench from port currents: the start-up's idle
+       current replaced by the sink's whole VDD current (sink_idd_na),
+       through an ammeter on its supply port.
+     - Row sink_startup on the extracted core (bench ``startup``).

@@ -219,3 +219,46 @@ run at the same time; points and iterations do not depend on load.
   signal follower, and the reading at STB's crossing landed on that spike
   in one clock source's run and not in the other's. Fix: V(INT) read 20 ns
   before STB crosses 0.8 V.
+
+## Comparator offset and the mismatch row (review F2; bench mc_trim)
+
+Figures are from `signoff sim` with mismatch samples (`--samples 40 --seed
+1` for the comparator, 50 for mc_trim) at the named corner (this session).
+
+- **Comparator offset sigma 8.8-8.95 mV at INT (26 of 40 samples failed the
+  bench's own +-5 mV sign checks).** Cause: the StrongARM's input pair
+  (pfet_01v8_lvt 6/0.6, 3.6 um2) carried ~85% of the variance and the
+  minimum-length latch PMOS most of the rest. Fix: pair 27/2.2 (59 um2),
+  latch PMOS 3.2/0.6 and NMOS 1.5/0.6, followers 24/2.4 (58 um2, the same
+  W/L): sigma 2.67 mV at tt, 2.36 mV at slow_cold; sign checks at +-25 mV
+  (over 6 sigma) pass in 40 of 40 samples, the sample's offset printed
+  beside them. The nominal offset went from 0.72 to 1.57 mV at tt, and the
+  larger pair kicks VTGT harder at the strobe's fall (review F3).
+- **The bolometer was never connected in the sample's deck.** Cause:
+  `alter rbol = {expr}` in a .control block is not evaluated, so R_bol
+  stayed open, the input was off and the ops returned garbage (and each
+  sweep took ~5 minutes). Fix: the value from `.csparam`.
+- **A figure line broken in two.** Cause: ngspice's stdout and stderr
+  interleaved in one pipe. Fix: the two read apart.
+- **Vectors lost between analyses ("RHS invalid").** Cause: `let` vectors
+  belong to the plot, and the next op starts a new one. Fix: values kept in
+  `set` variables.
+- **5 of 50 samples at slow_cold stopped on false states of the sink (a
+  skim of 5-9 nA or uA at one configuration), and a sample took ~78
+  CPU-seconds against 40.** Cause: the sample's run folder had a
+  .spiceinit with `ngbehavior=hsa` and `ng_nomodcheck`; with it each op or
+  sweep point took 300-2,400 Newton iterations (gmin stepping) and now and
+  then settled on another solution. Run again without them, as signoff's
+  own runs are, the five samples settled (errors 0.6-17.2 mV) in 35-69
+  CPU-seconds each on a loaded machine. Fix: the deck's .spiceinit sets
+  only the thread count and the echoed digits; the sample's dc sweeps also
+  run before the comparator's transient, and the model still refuses a
+  sample whose legs are not those of a settled array.
+- **Then 2 of 50 samples at slow_cold still stopped on a false state at one
+  sweep point** (the fixed leg at 7.7 nA; one unary step at -48 nA). Cause:
+  at ngspice's iteration limits (itl1 100, itl2 50) Newton gave up at that
+  point, and gmin and source stepping from scratch settled elsewhere. Fix:
+  itl1 = itl2 = 500 in the deck (one of the two settled), and
+  model/mc_trim.py runs the sweeps once more from the other end when a
+  point lands on a false state (the other settled: error 3.1 mV); a second
+  false state fails the sample.
