@@ -59,7 +59,7 @@ Notes.
 Run the same way after the comparator was resized for its offset (review
 F2) and the core was drawn (the channel simulates the extracted skim_sink
 and mirror_array), on 2026-12-22 from the working tree that became commit
-COMMIT_F2.
+df509a3 (the comparator as resized there).
 
 | bench | figure | ss_cold_high_supply | ff_hot_low_supply | ff_hot_passives_high | ss_cold_passives_low |
 |---|---|---|---|---|---|
