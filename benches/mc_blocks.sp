@@ -25,9 +25,11 @@ mc_blocks: one sample's block figures for the model (command bench mc_trim)
 *     V_rst (reset_ref's output loaded by the switch, INT and both currents)
 *     and V_DET; then VBOL = V_DET + 0.5 V through R_bol, reset off, INT held.
 *  2. the comparator's offset with its followers: INT - VTGT at which CMP
-*     flips, by bisection over +-24 mV (6 sigma of the offset's spread) with
-*     five strobes in one transient (1.5 mV; the transient pauses after each
-*     strobe to set the next level).
+*     flips, by bisection over +-64 mV (7 sigma of the offset's spread,
+*     8.8-8.95 mV at INT with the first cut's sizes) with seven strobes in
+*     one transient (1 mV; the transient pauses after each strobe to set
+*     the next level). At +-24 mV, 2 of 50 samples at slow_cold pinned at
+*     the range's end.
 *  3. a dc sweep at INT = 1.0 V: the skim at codes 0, 16, .., 240 (the fixed
 *     leg and one more unary leg each), 136, 132, 130, 129 (each ladder bit on
 *     top of 128), 128 and 128 with the half-LSB leg on.
@@ -79,10 +81,11 @@ Xdrv code hsel VDD T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 TB0 TB1 TB2
 * reset control: 0 (on) for the V_rst run, VDD (off) after it
 Vrstb rstb_s 0 0
 Rrstb rstb_s RSTB 1k
-* strobe: five 0.7 us strobes every 1.5 us from 0.5 us, 5 ns edges
+* strobe: seven 0.7 us strobes every 1.5 us from 0.5 us, 5 ns edges
 Vstb stb_s 0 dc 0 pwl(0.000u 0 0.500u 0 0.505u {vdd} 1.200u {vdd} 1.205u 0 2.000u 0 2.005u {vdd}
 + 2.700u {vdd} 2.705u 0 3.500u 0 3.505u {vdd} 4.200u {vdd} 4.205u 0 5.000u 0 5.005u {vdd} 5.700u {vdd}
-+ 5.705u 0 6.500u 0 6.505u {vdd} 7.200u {vdd} 7.205u 0)
++ 5.705u 0 6.500u 0 6.505u {vdd} 7.200u {vdd} 7.205u 0 8.000u 0 8.005u {vdd} 8.700u {vdd}
++ 8.705u 0 9.500u 0 9.505u {vdd} 10.200u {vdd} 10.205u 0)
 Rstb stb_s stbi 1k
 Xsbuf stbi 0 0 VDD VDD STB sky130_fd_sc_hd__buf_1
 Xcbuf CMP 0 0 VDD VDD cmpo sky130_fd_sc_hd__buf_1
@@ -167,18 +170,18 @@ foreach vv 0.6 1.4
   let cval = -imag(i(vint)) / (2*pi*1k)
   echo "cac $vv $&cval"
 end
-* --- 2. the comparator's offset: five strobes, bisection over +-24 mV.
+* --- 2. the comparator's offset: seven strobes, bisection over +-64 mV.
 * Run last: dc sweeps run after this transient (tolerances loosened, bypass
 * on) landed on false states of the sink in 5 of 50 samples at slow_cold
 * (a skim of 5-9 nA or uA), where the same sweeps run before it did not.
 alter vint dc = 1.0
 option reltol=1e-4 bypass=1
-set lo = -0.024
-set hi = 0.024
+set lo = -0.064
+set hi = 0.064
 set midv = 0
 stop when time > 1.1u
-tran 10n 8.0u
-foreach k 2 3 4 5 6
+tran 10n 11.0u
+foreach k 2 3 4 5 6 7 8
   let cb = v(cmp)[length(v(cmp)) - 1]
   echo "strobe $midv $&cb"
   let up = cb gt $thr
@@ -193,7 +196,7 @@ foreach k 2 3 4 5 6
   let trv = 1.1u + 1.5u * ($k - 1)
   alter vint dc = $&vi
   delete all
-  let more = $k lt 6
+  let more = $k lt 8
   if more
     stop when time > $&trv
   end

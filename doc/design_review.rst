@@ -162,33 +162,34 @@ the run that covers it now.
        samples), and 26-28 of 40 samples failed the bench's own +-5 mV
        sign checks: the input pair (6/0.6) carried ~85% of the variance.
      - degrades
-     - Input pair pfet_01v8_lvt 27/2.2 (59 um2), latch 3.2/0.6 and
-       1.5/0.6, followers 24/2.4: sigma 2.67 mV at tt and 2.36 mV at
-       slow_cold (40 samples each). The bench's sign checks at +-25 mV,
-       over 6 sigma, with each sample's offset printed beside them.
-     - Bench ``comparator`` (``--samples 40 --seed 1`` at tt and
-       slow_cold: 0 of 40 fail; the four crossings in doc/crossings.md);
-       each mc_trim sample bisects its own offset (row mismatch_yield).
+     - Open. A pair of 27/2.2 with a 3.2/0.6 and 1.5/0.6 latch and 24/2.4
+       followers met 2.67 mV at tt and 2.36 mV at slow_cold, but broke the
+       channel's search at slow_cold with 45 nA (a frame ending at 0.073 V,
+       VOS at 0 V, resolved as CMP = 1: 927 mV of error), so the first cut
+       stands (doc/failures.md). The bench's sign checks are now at
+       +-25 mV with each sample's offset printed beside them; the mismatch
+       row takes each sample's own offset.
+     - Bench ``comparator`` (offset_mv beside the sign checks); row
+       mismatch_yield (each mc_trim sample bisects its offset); the open
+       item stands in signoff/pending.
    * - F3
      - Each strobe pulls VTGT (shared by a row's columns) down ~57 mV and
        DET ~55 mV for well under 1 us at tt, through the replica follower
        into the DI's gate line.
      - minor
-     - None taken. With the larger pair (F2) the strobe's fall pulls VTGT
-       down 114 mV and DET 108 mV in the channel at tt, but for ~4 ns (under
-       10% of the dip after 3.8 ns), after the decision, while the frame
-       goes into reset; through the DI's ~1.3 uS that is ~0.6 fC, 0.3 uV on
-       INT. On the way up (STB rising) VTGT moves 7-13 mV for ~0.1 us
-       before the decision, common to both followers. In a row every
-       column strobes on the same edge and brings its own DI gate (~10 pF)
-       to the shared line, so the dip per column does not grow with the
-       row.
-     - Bench ``comparator`` prints the kick on VTGT (kick_vtgt_*) with the
-       bench's VTGT alone (worst case, no DI gate: 208-428 mV for 12-14 ns
-       at the crossings); the channel bench prints the largest dip of
-       VTGT over the whole run (vtgt_dip_mv) at every corner. The 114 and
-       108 mV and the 4 ns above are from a short run of the channel at tt
-       (power-up and the first frame) with V(VTGT) and V(DET) saved.
+     - None taken. The dip comes at the strobe's fall, after the decision,
+       while the frame goes into reset: with the resized pair of F2 it was
+       114 mV on VTGT and 108 mV on DET for ~4 ns (under 10% of the dip
+       after 3.8 ns), ~0.6 fC through the DI's ~1.3 uS, 0.3 uV on INT; the
+       first cut's is smaller. In a row every column strobes on the same
+       edge and brings its own DI gate (~10 pF) to the shared line, so the
+       dip per column does not grow with the row.
+     - The channel bench prints the largest dip of VTGT over the whole run
+       (vtgt_dip_mv) at every corner; bench ``comparator`` prints the kick
+       on VTGT with the bench's VTGT alone (kick_vtgt_*, no DI gate: the
+       worst case). The 114 mV, 108 mV and 4 ns are from a short run of
+       the channel at tt (power-up and the first frame) with the resized
+       pair.
    * - F4
      - Start-up settles in 82.3 us against 100 at fast_hot on the
        schematic; the drawn gate line adds wiring.

@@ -39,8 +39,8 @@ LADDER_CODES = {3: 136, 2: 132, 1: 130, 0: 129}  # bit k on top of code 128
 SWEEP_CODES = (0, 255)
 SWEEP_V = (0.6, 1.0, 1.4)
 FIGURES = ("vrst_v", "vdet_v", "vint_rst_v", "offset_mv")
-OFFSET_SPAN_MV = 24.0  # the bisection's half-range
-N_STROBES = 5
+OFFSET_SPAN_MV = 64.0  # the bisection's half-range
+N_STROBES = 7
 FIXED_NA = (30.0, 55.0)  # plausible fixed leg (42 units of 1 nA over corners and mismatch)
 UNIT_NA = (0.5, 1.5)     # plausible unary leg
 
@@ -177,7 +177,7 @@ def read_blocks(log_text):
     idet = np.array([sweeps[(0, round(x, 6))][1] for x in SWEEP_V])
     iint = np.array([sweeps[(0, round(x, 6))][2] for x in SWEEP_V])
     offset_mv = figs["offset_mv"]
-    if abs(offset_mv) >= OFFSET_SPAN_MV - 1.0:  # pinned at an end (last step 1.5 mV)
+    if abs(offset_mv) >= OFFSET_SPAN_MV - 1.0:  # pinned at an end (last step 1 mV)
         raise BlockError(f"offset {offset_mv} mV at the edge of the bisection's +-{OFFSET_SPAN_MV} mV")
     if not FIXED_NA[0] <= unary[0] * 1e9 <= FIXED_NA[1]:
         raise FalseStateError(f"fixed leg {unary[0] * 1e9:.3f} nA: not a settled sink")

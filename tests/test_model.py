@@ -110,7 +110,7 @@ def synthetic_log(fixed=42e-9, unit=1e-9, idet=50e-9, offset_mv=2.0, cap=2.2e-12
     bits unit/2 .. unit/16, half-LSB unit/32, no dependence on V(INT)."""
     lines = ["fig vrst_v 1.4", "fig vdet_v 1.8", "fig vint_rst_v 1.4",
              f"fig offset_mv {offset_mv}"]
-    lines += [f"strobe {x} 1.6" for x in (0, -0.012, -0.006, -0.003, -0.0015)]
+    lines += [f"strobe {x} 1.6" for x in (0, -0.032, -0.016, -0.008, -0.004, -0.002, -0.001)]
 
     def skim(code, half=0):
         u, n = code >> 4, code & 15
@@ -202,7 +202,7 @@ def test_false_sink_state_in_a_sweep_fails():
 
 def test_offset_at_the_bisection_edge_fails():
     with pytest.raises(mb.BlockError):
-        blocks(offset_mv=23.25)
+        blocks(offset_mv=63.5)
 
 
 def test_unsettled_sink_fails():

@@ -56,19 +56,18 @@ Notes.
 
 ## Comparator and channel
 
-Run the same way after the comparator was resized for its offset (review
-F2) and the core was drawn (the channel simulates the extracted skim_sink
-and mirror_array), on 2026-12-22 from the working tree that became commit
-df509a3 (the comparator as resized there).
+The comparator at the four crossings, with the blocks as they stand (the
+first cut's StrongARM and followers; commit 0fb2ef9, 2026-12-23), and before
+that with the resized pair that review F2 tried (27/2.2, commit df509a3),
+which was taken back because the channel's search failed with it at
+slow_cold, 45 nA (doc/failures.md):
 
 | bench | figure | ss_cold_high_supply | ff_hot_low_supply | ff_hot_passives_high | ss_cold_passives_low |
 |---|---|---|---|---|---|
 | comparator | sign at +25 / -25 mV, INT at 1.9 / 0.1 V | 1 0 1 0 | 1 0 1 0 | 1 0 1 0 | 1 0 1 0 |
-| comparator | systematic offset at INT (mV) | 1.93 | 1.33 | 3.79 | 0.45 |
-| comparator | kick on VTGT at STB's fall, bench's VTGT alone (mV, ns) | 326, 12.2 | 307, 12.6 | 428, 11.7 | 208, 14.0 |
+| comparator | systematic offset at INT (mV) | 0.83 | 0.66 | 1.71 | 0.22 |
+| comparator | kick on VTGT at STB's fall, bench's VTGT alone (mV, ns) | 135, 6.1 | 110, 6.4 | 176, 5.7 | 70, 7.6 |
+| comparator, resized pair | sign checks; offset (mV) | 1 0 1 0; 1.93 | 1 0 1 0; 1.33 | 1 0 1 0; 3.79 | 1 0 1 0; 0.45 |
 
 The channel once at ff, 70 C, 1.62 V with a 55 nA pedestal (`make
-crossings`' last run; 361 CPU-seconds): the search ended on code 221 with
-DONE at 19.02 ms, the run frame at 1.0089 V, an error of 8.9 mV (rows
-error_after_trim and its stretch met there); V_DET 1.698 V, the largest
-V(DET) 1.739 V and V(INT) 1.711 V, the DI's largest V_SD 0.872 V.
+crossings`' last run): CHANNEL_CROSSING

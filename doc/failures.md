@@ -228,12 +228,22 @@ Figures are from `signoff sim` with mismatch samples (`--samples 40 --seed
 - **Comparator offset sigma 8.8-8.95 mV at INT (26 of 40 samples failed the
   bench's own +-5 mV sign checks).** Cause: the StrongARM's input pair
   (pfet_01v8_lvt 6/0.6, 3.6 um2) carried ~85% of the variance and the
-  minimum-length latch PMOS most of the rest. Fix: pair 27/2.2 (59 um2),
-  latch PMOS 3.2/0.6 and NMOS 1.5/0.6, followers 24/2.4 (58 um2, the same
-  W/L): sigma 2.67 mV at tt, 2.36 mV at slow_cold; sign checks at +-25 mV
-  (over 6 sigma) pass in 40 of 40 samples, the sample's offset printed
-  beside them. The nominal offset went from 0.72 to 1.57 mV at tt, and the
-  larger pair kicks VTGT harder at the strobe's fall (review F3).
+  minimum-length latch PMOS most of the rest. Tried: pair 27/2.2 (59 um2),
+  latch PMOS 3.2/0.6 and NMOS 1.5/0.6, followers 24/2.4: sigma 2.67 mV at
+  tt and 2.36 mV at slow_cold (40 samples each), sign checks at +-25 mV
+  passing in 40 of 40, and every crossing's comparator bench right. Not
+  kept: in the whole channel at slow_cold with 45 nA (CI run at 7238aaa)
+  the fourth search frame ended with INT at 0.073 V, the signal follower
+  cut off and VOS at 0 V against VOR at 0.52 V, and the comparator resolved
+  OR high (CMP = 1, "too little skim"): the search ended on code 96 and the
+  run frame at 0.073 V, 927 mV of error. The same case with the large pair
+  and the first cut's latch ended on 218 (956 mV); with the first cut's
+  pair, latch and followers it ended on 65 (22.3 mV). Before the strobe the
+  pair's tail node T sat at 0.35 V with the VOS device on, and the strobe
+  lifted the cut-off VOS by 0.4 V; why the larger pair then resolves the
+  wrong way is not established yet. Fix for now: the first cut restored;
+  the offset (review F2) stays open, and the comparator bench's +-25 mV
+  sign checks print each sample's offset beside them.
 - **The bolometer was never connected in the sample's deck.** Cause:
   `alter rbol = {expr}` in a .control block is not evaluated, so R_bol
   stayed open, the input was off and the ops returned garbage (and each
@@ -262,3 +272,9 @@ Figures are from `signoff sim` with mismatch samples (`--samples 40 --seed
   model/mc_trim.py runs the sweeps once more from the other end when a
   point lands on a false state (the other settled: error 3.1 mV); a second
   false state fails the sample.
+- **2 of 50 samples at slow_cold gave no value once the first cut's
+  comparator was back (CI run at 0fb2ef9): offset 23.25 mV, pinned at the
+  end of the bisection's +-24 mV.** Cause: the range was sized for the
+  resized pair's 2.4-2.7 mV sigma; the first cut's is 8.8-8.95 mV. Fix: +-64
+  mV with seven strobes (1 mV): the two samples then read 35.5 and 24.5 mV
+  and trimmed within 56.7 and 16.8 mV.
