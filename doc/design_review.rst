@@ -243,7 +243,7 @@ the run that covers it now.
        which no unit area changes) gives 2.89 mV and the flicker the rest,
        ~1.6 mV, under a quarter of the variance.
      - Bench ``skim_noise`` (``signoff sim signoff/channel.toml skim_noise
-       --corner fast_hot``); the noise row itself (output_noise) is not
+       --corner fast_hot`` on the schematic at commit cd00d2c); the noise row itself (output_noise) is not
        built yet (signoff/pending).
    * - F9
      - The sink's reference loop (62-67 deg) was measured once by hand,

@@ -70,4 +70,9 @@ slow_cold, 45 nA (doc/failures.md):
 | comparator, resized pair | sign checks; offset (mV) | 1 0 1 0; 1.93 | 1 0 1 0; 1.33 | 1 0 1 0; 3.79 | 1 0 1 0; 0.45 |
 
 The channel once at ff, 70 C, 1.62 V with a 55 nA pedestal (`make
-crossings`' last run): CHANNEL_CROSSING
+crossings`' last run): the search ended on code 221 with DONE at 19.02 ms, the run frame at
+1.0009 V, an error of 0.9 mV (rows error_after_trim and its stretch met
+there); V_DET 1.698 V, the largest V(DET) 1.731 V and V(INT) 1.710 V, the
+DI's largest V_SD 0.836 V, VTGT's largest dip 46 mV; 374 CPU-seconds
+(commit 0fb2ef9's blocks). With the resized pair of review F2 the same run
+had ended on 221 too, at 8.9 mV.
