@@ -27,8 +27,9 @@ Severity: *breaks* the main function or a binding row; *degrades* a margin;
      - breaks
      - NOR SR latch behind the StrongARM; CMP = 1 when VOS > VOR, held
        through the decide cycle.
-     - Bench ``comparator`` (strobes at +5 and -5 mV and far outside the
-       window, CMP read after STB falls) at each corner; the logic bench
+     - Bench ``comparator`` (strobes at +25 and -25 mV since review F2,
+       and far outside the window, CMP read after STB falls) at each
+       corner; the logic bench
        ``tests/cases/tb_skim_ctrl.sv`` with CMP stuck at 0 (ends on code 0)
        and at 1 (ends on 255).
    * - R2

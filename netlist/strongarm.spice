@@ -17,7 +17,8 @@
 * open: a pair of 27/2.2 with a longer latch met 2.4-2.7 mV, but the
 * channel's search then failed at slow_cold with 45 nA; doc/failures.md).
 * Kickback: T sinks to ~0.5-0.7 V in reset, so each strobe lifts both
-* follower outputs (~145 kohm) by ~0.2 V for ~50 ns; it is common mode, and the comparator bench's offset with it is under 2 mV. The tail is
+* follower outputs (~145 kohm) by ~0.2 V for ~50 ns; it is common mode,
+* and the comparator bench's offset with it is under 2 mV. The tail is
 * long (L 2.5 um) so that T rises over ns, not a fraction of one. Latch and
 * NMOS at minimum length; the logic's PMOS at L = 0.3 um, since pfet_01v8 at
 * 0.15 um leaks ~20 nA per off device at ff, 70 C (69 nA in all) and at
