@@ -9,6 +9,9 @@
 #                                 channel once at ff, 70 C, 1.62 V, 55 nA (recorded in doc/crossings.md)
 #   make layout                   the drawn core (skim_sink, mirror_array) as GDS in build/layout/
 #   make layout-png               doc/layout.png, the drawn core for the README
+#   make logic                    the logic's self-checking bench and reset test in Icarus
+#   make flow                     the stock OpenROAD flow on the logic (products in build/flow/work)
+#   make plots                    doc/plots/*.png for the datasheet, from the runs of make signoff and make review-runs
 
 PYTHON  ?= python3
 # klayout.db lives in the EDA tools' Python
@@ -90,6 +93,21 @@ layout:
 
 layout-png: layout
 	$(PYTHON_EXE) layout/plot.py build/layout doc/layout.png
+
+# The logic's command benches, outside signoff: the self-checking bench and
+# the reset test in Icarus (images and logs in build/logic/), and the stock
+# OpenROAD flow on skim_ctrl (ORFS's products in build/flow/work/).
+.PHONY: logic flow plots
+logic:
+	$(PYTHON) scripts/logic.py
+
+flow:
+	$(PYTHON) flow/run.py
+
+# The datasheet's plots (generated, committed): from the run folders that
+# `make signoff` and `make review-runs` (or review-corners) leave in build/.
+plots:
+	$(PYTHON) scripts/plots.py --signoff build/signoff --review build/review --out doc/plots
 
 clean:
 	rm -rf build spec

@@ -31,7 +31,16 @@ Xch DET VTGT IREF CLK RST_N TRIM CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 CODE7
 * evaluation, 26% less CPU, but V(INT) moved 61 mV in frame 4 and the search
 * ended one code off) and chgtol=1e-12 (28% fewer points, but the comparator
 * decided wrong 22 mV from the target). Review finding F1.
-.option klu
+* Integration by gear, not ngspice's trapezoidal default: with the StrongARM
+* sized for review F2, a trapezoidal run at slow_cold, 45 nA stepped 20 ns
+* across the latch's ~15 ns regeneration in frame 4 (INT at 0.073 V, VOS at
+* 0.23 V against VOR at 0.52 V after the kick) and landed on the other
+* stable state (CMP = 1, code 96, 927 mV of error), with the strobe
+* inverter's output ringing +-13 mV from step to step, trapezoidal's mark.
+* The same deck to frame 4 with gear decided CMP = 0, as did trapezoidal at
+* reltol = 3e-4 and 1e-4; gear added 1.4% time points there, reltol = 1e-4
+* 27% (runs of this session, extracted core).
+.option klu method=gear
 
 .control
 set num_threads=1

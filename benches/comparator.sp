@@ -6,11 +6,10 @@ comparator: StrongARM fed by the two followers; sign at +-25 mV and far out, its
 * Clock 64 kHz (P = 15.625 us); each case has two settle cycles, the strobe
 * cycle and the decide cycle, and CMP is read at the end of the decide cycle.
 * Cases in turn, so that CMP must flip each time: +25 mV (1), -25 mV (0),
-* INT at 1.9 V (1), INT at 0.1 V (0). The step is 25 mV: ~2.8 sigma of the
-* offset's spread at INT in mismatch samples with these sizes (sigma
-* 8.8-8.95 mV at tt and slow_cold, 40 samples; review F2, open), so in a
-* mismatch run a sample's sign checks can fail on its offset alone: each
-* sample's own offset is printed beside them to tell the two apart.
+* INT at 1.9 V (1), INT at 0.1 V (0). The step is 25 mV, over 6 sigma of the
+* offset's spread at INT in mismatch samples (sigma <= 4 mV, review F2), so
+* that a sample's sign checks test the comparator's function, not its
+* offset; each sample's own offset is printed beside them.
 * offset_mv: the INT - VTGT step at which CMP flips, by bisection over
 * +-50 mV (14 halvings, 6 uV), each run one strobe after a -50 mV strobe.
 * kick_*: at the first strobe of the sign run (INT 25 mV above VTGT), the

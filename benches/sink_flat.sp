@@ -68,6 +68,9 @@ echo "vg_v = $&vg_v"
 echo "rout_gohm = $&rout_gohm"
 echo "i128_na = $&i128_na"
 echo "idd_na = $&idd_na"
+* The sweep for the datasheet's plot (scripts/plots.py): V(INT) and the
+* skim in A, one line a point, in the run folder.
+wrdata sink_flat_sweep.txt isk
 alter vint dc = 1.0
 alter vcode dc = 255
 op

@@ -41,8 +41,9 @@ Severity: *breaks* the main function or a binding row; *degrades* a margin;
        pfet_01v8_lvt.
      - Channel bench prints ``vdet_v`` and ``vsd_max_v`` (the DI's largest
        V_SD over the search); bench ``frontend`` prints V_DET and V_SD at
-       both ends of INT. The crossing run at slow_cold with 55 nA is not run
-       yet (signoff/pending).
+       both ends of INT. The crossings (doc/crossings.md) ran the front end
+       at slow and cold with 1.98 V and the channel at ff, 70 C, 1.62 V,
+       55 nA (largest V(DET) 1.743 V).
    * - R3
      - 179 units of 40 um2 put 17-20 pF on the gate line; tau = 14-25 us,
        and 1% takes 66-115 us from VDD; a start-up that lets go at a fixed
@@ -77,8 +78,11 @@ Severity: *breaks* the main function or a binding row; *degrades* a margin;
      - breaks
      - DI gate on VTGT; flicker from f_L = 0.01 Hz with an analytic tail;
        >= 8,000 um2 of unit gate a side, set by the noise model.
-     - Not built yet: the noise model and its .noise deck (row
-       output_noise).
+     - Row output_noise (bench ``noise``: .noise of the skim path and of
+       the input, the model's integral from 0.01 Hz with the reference's
+       2qI and kT/C): 3.47 / 3.13 / 3.87 mV at tt / slow_cold / fast_hot,
+       the units' flicker ~16% of the variance, so 80.9 um2 units suffice
+       (review F8); the planted C_int fault moves it to 9.56 mV.
    * - R7
      - b7's 8 units against 7.94 units of lower bits: sigma 1.1-1.2 LSB at
        127 -> 128, near the code a 50 nA pedestal needs.
@@ -86,7 +90,8 @@ Severity: *breaks* the main function or a binding row; *degrades* a margin;
      - Upper nibble as 15 unary legs, thermometer decoded in the logic.
      - Bench ``codesweep`` at INT = 1.0 V: largest and smallest step, LSB;
        the logic bench checks the thermometer against the code every cycle.
-       The mismatch part: not built yet (mismatch_yield).
+       The mismatch part: row mismatch_yield (each mc_trim sample's unary
+       and ladder legs, 50 samples at slow_cold).
    * - R8
      - At +8% ratio error and 1.78 pF half a step is 37.9 mV, over its
        35 mV allotment.
@@ -124,8 +129,10 @@ Severity: *breaks* the main function or a binding row; *degrades* a margin;
      - ``tests/cases/tb_skim_ctrl.sv`` (held TRIM: one search; re-trim
        pulse inside a frame: DONE falls, a search runs, the new code
        arrives; a pulse during a search is ignored); the channel bench holds
-       TRIM high to its end. The self-checking logic bench around the model
-       (row logic_bench) is not built yet.
+       TRIM high to its end; row logic_bench (benches/logic/tb_logic.sv
+       around the channel's behavioural model: TRIM held until DONE,
+       re-trims of 1-3 cycles at 17 points of a frame, TRIM during a
+       search, RST_N mid-search; 0 failures) and row logic_reset.
 
 Review of the first landing
 ---------------------------
@@ -163,16 +170,21 @@ the run that covers it now.
        samples), and 26-28 of 40 samples failed the bench's own +-5 mV
        sign checks: the input pair (6/0.6) carried ~85% of the variance.
      - degrades
-     - Open. A pair of 27/2.2 with a 3.2/0.6 and 1.5/0.6 latch and 24/2.4
-       followers met 2.67 mV at tt and 2.36 mV at slow_cold, but broke the
-       channel's search at slow_cold with 45 nA (a frame ending at 0.073 V,
-       VOS at 0 V, resolved as CMP = 1: 927 mV of error), so the first cut
-       stands (doc/failures.md). The bench's sign checks are now at
-       +-25 mV with each sample's offset printed beside them; the mismatch
-       row takes each sample's own offset.
-     - Bench ``comparator`` (offset_mv beside the sign checks); row
-       mismatch_yield (each mc_trim sample bisects its offset); the open
-       item stands in signoff/pending.
+     - Pair 27/2.2, latch 3.2/0.6 and 1.5/0.6, followers 24/2.4: sigma
+       2.67 mV at tt and 2.36 mV at slow_cold (bench ``comparator``, 40
+       samples, seed 1, this session), all 40 right at +-25 mV and far out
+       at both. The resize had first been taken back: at slow_cold, 45 nA
+       the channel's fourth search frame (INT 0.073 V, VOS at 0 V) came
+       out CMP = 1 (927 mV). That was the channel deck's trapezoidal
+       integration stepping 20 ns across the latch's regeneration; with
+       gear the same case decides CMP = 0 and the channel trims 45 nA at
+       slow_cold to 15.1 mV (code 65) (doc/failures.md). The bench's sign
+       checks are at +-25 mV, over 6 sigma, with each sample's offset
+       printed beside them.
+     - Bench ``comparator`` with ``--samples 40 --seed 1`` at tt and
+       slow_cold (a recorded run, not in CI: 24 CPU-seconds a sample);
+       rows error_after_trim at every corner and mismatch_yield (each
+       mc_trim sample bisects its own offset).
    * - F3
      - Each strobe pulls VTGT (shared by a row's columns) down ~57 mV and
        DET ~55 mV for well under 1 us at tt, through the replica follower
@@ -182,7 +194,10 @@ the run that covers it now.
        while the frame goes into reset: with the resized pair of F2 it was
        114 mV on VTGT and 108 mV on DET for ~4 ns (under 10% of the dip
        after 3.8 ns), ~0.6 fC through the DI's ~1.3 uS, 0.3 uV on INT; the
-       first cut's is smaller. In a row every column strobes on the same
+       first cut's is smaller. Over a whole channel run the largest dip
+       of VTGT is 250 mV at tt, 50 nA and 163 mV at slow_cold, 45 nA
+       (channel bench, this session, the F2 sizes; 32 mV with the first
+       cut), each at a strobe's fall. In a row every column strobes on the same
        edge and brings its own DI gate (~10 pF) to the shared line, so the
        dip per column does not grow with the row.
      - The channel bench prints the largest dip of VTGT over the whole run
@@ -243,9 +258,11 @@ the run that covers it now.
        A2/Hz above ~100 Hz: the output and reference legs' shot noise,
        which no unit area changes) gives 2.89 mV and the flicker the rest,
        ~1.6 mV, under a quarter of the variance.
-     - Bench ``skim_noise`` (``signoff sim signoff/channel.toml skim_noise
-       --corner fast_hot`` on the schematic at commit cd00d2c); the noise row itself (output_noise) is not
-       built yet (signoff/pending).
+     - Row output_noise (bench ``noise``, every corner, extracted core):
+       3.47 / 3.13 / 3.87 mV at tt / slow_cold / fast_hot (this session's
+       runs; the units' flicker ~16% of the variance). The one-off bench
+       ``skim_noise`` that made the figures beside (schematic, commit
+       cd00d2c) is superseded by it and removed.
    * - F9
      - The sink's reference loop (62-67 deg) was measured once by hand,
        outside any bench; C_D moved it from 26 to 62 deg, and wiring can

@@ -105,17 +105,19 @@ def write_deck(run_dir, header, netlist, ped_na, reversed_sweeps=False):
 
 
 def run_ngspice(deck):
+    """ngspice on one deck in its folder (log in DECK.log, notes in DECK.err);
+    a non-zero exit or an error line in either fails the run."""
     run_dir = deck.parent
     proc = subprocess.run(["ngspice", "-b", deck.name], cwd=run_dir,
                           stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
     log = proc.stdout  # the figures; ngspice's notes and warnings go to stderr
-    (run_dir / "mc_blocks.log").write_text(log)
-    (run_dir / "mc_blocks.err").write_text(proc.stderr)
+    (run_dir / f"{deck.stem}.log").write_text(log)
+    (run_dir / f"{deck.stem}.err").write_text(proc.stderr)
     if proc.returncode != 0:
-        raise ModelError(f"ngspice exited with {proc.returncode} (log: {run_dir / 'mc_blocks.log'})")
+        raise ModelError(f"ngspice exited with {proc.returncode} on {deck.name} (log: {run_dir / (deck.stem + '.log')})")
     errors = simulation_errors(log) + simulation_errors(proc.stderr)
     if errors:
-        raise ModelError("ngspice: " + "; ".join(errors[:3]))
+        raise ModelError(f"ngspice on {deck.name}: " + "; ".join(errors[:3]))
     return log
 
 

@@ -11,9 +11,11 @@
 * above the target and the sign of the decision is not at stake.
 * Followers: nfet_01v8_lvt on INT (-> VOS) and a matched replica on VTGT
 * (-> VOR), same size, same 0.25 uA tail, same load (the comparator's pair).
-* W/L = 12/1.2 puts them in weak inversion: VOS = INT - 0.50 V at ss 0 C,
-* so VOS >= 0.15 V at INT = 0.65 V; 14 um2 each, sigma(Vth) 1.4 mV; L off
-* the 1 um bin edge.
+* W/L = 24/2.4 puts them in weak inversion: VOS = INT - 0.48 V at ss 0 C
+* (comparator bench at the two ss, 0 C crossings), so VOS >= 0.17 V at
+* INT = 0.65 V; 58 um2 each, sigma(Vth) 0.72 mV, 1.0 mV for the pair
+* (12/1.2 gave 2 mV of the comparator's offset budget at INT, review F2);
+* L inside the 2-4 um bin.
 * Tails: nfet_01v8 2.5/10 mirrors of the diode fed with ~0.25 uA at IBSF by
 * the bias block (~0.62 V at tt); they keep ~90% of their current at
 * V_DS = 0.1 V; 25 um2 each, sigma(Vth) 0.7 mV, ~0.7 mV of follower offset;
@@ -22,8 +24,8 @@
 XC1 INT VSS sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21 $ C_int, 1 of 2: 1.000 pF
 XC2 INT VSS sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21 $ C_int, 2 of 2: 1.000 pF
 XMR INT RSTB VRST VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ reset switch: minimum, for ~0.2 mV injection
-XMFS VDD INT VOS VSS sky130_fd_pr__nfet_01v8_lvt L=1.2 W=12 as=3.48 ad=3.48 ps=24.58 pd=24.58 $ signal follower: weak inversion, W/L 10
-XMFR VDD VTGT VOR VSS sky130_fd_pr__nfet_01v8_lvt L=1.2 W=12 as=3.48 ad=3.48 ps=24.58 pd=24.58 $ replica follower: same as the signal one
+XMFS VDD INT VOS VSS sky130_fd_pr__nfet_01v8_lvt L=2.4 W=24 as=6.96 ad=6.96 ps=48.58 pd=48.58 $ signal follower: weak inversion, W/L 10, 58 um2 for 0.7 mV
+XMFR VDD VTGT VOR VSS sky130_fd_pr__nfet_01v8_lvt L=2.4 W=24 as=6.96 ad=6.96 ps=48.58 pd=48.58 $ replica follower: same as the signal one
 XMTS VOS IBSF VSS VSS sky130_fd_pr__nfet_01v8 L=10 W=2.5 as=0.725 ad=0.725 ps=5.58 pd=5.58 $ signal tail: 1:1 with the diode, 0.25 uA
 XMTR VOR IBSF VSS VSS sky130_fd_pr__nfet_01v8 L=10 W=2.5 as=0.725 ad=0.725 ps=5.58 pd=5.58 $ replica tail: same
 XMD IBSF IBSF VSS VSS sky130_fd_pr__nfet_01v8 L=10 W=2.5 as=0.725 ad=0.725 ps=5.58 pd=5.58 $ diode for the bias block's 0.25 uA

@@ -56,23 +56,23 @@ Notes.
 
 ## Comparator and channel
 
-The comparator at the four crossings, with the blocks as they stand (the
-first cut's StrongARM and followers; commit 0fb2ef9, 2026-12-23), and before
-that with the resized pair that review F2 tried (27/2.2, commit df509a3),
-which was taken back because the channel's search failed with it at
-slow_cold, 45 nA (doc/failures.md):
+The comparator at the four crossings, with the StrongARM and followers of
+review F2 (pair 27/2.2, latch 3.2/0.6 and 1.5/0.6, followers 24/2.4: the
+sizes that stand; runs at commit df509a3, the same netlists), and with the
+first cut's (commit 0fb2ef9), which they replaced:
 
 | bench | figure | ss_cold_high_supply | ff_hot_low_supply | ff_hot_passives_high | ss_cold_passives_low |
 |---|---|---|---|---|---|
-| comparator | sign at +25 / -25 mV, INT at 1.9 / 0.1 V | 1 0 1 0 | 1 0 1 0 | 1 0 1 0 | 1 0 1 0 |
-| comparator | systematic offset at INT (mV) | 0.83 | 0.66 | 1.71 | 0.22 |
-| comparator | kick on VTGT at STB's fall, bench's VTGT alone (mV, ns) | 135, 6.1 | 110, 6.4 | 176, 5.7 | 70, 7.6 |
-| comparator, resized pair | sign checks; offset (mV) | 1 0 1 0; 1.93 | 1 0 1 0; 1.33 | 1 0 1 0; 3.79 | 1 0 1 0; 0.45 |
+| comparator (F2 sizes) | sign at +25 / -25 mV, INT at 1.9 / 0.1 V; offset at INT (mV) | 1 0 1 0; 1.93 | 1 0 1 0; 1.33 | 1 0 1 0; 3.79 | 1 0 1 0; 0.45 |
+| comparator (first cut) | sign checks; offset at INT (mV) | 1 0 1 0; 0.83 | 1 0 1 0; 0.66 | 1 0 1 0; 1.71 | 1 0 1 0; 0.22 |
+| comparator (first cut) | kick on VTGT at STB's fall, bench's VTGT alone (mV, ns) | 135, 6.1 | 110, 6.4 | 176, 5.7 | 70, 7.6 |
 
-The channel once at ff, 70 C, 1.62 V with a 55 nA pedestal (`make
-crossings`' last run): the search ended on code 221 with DONE at 19.02 ms, the run frame at
-1.0009 V, an error of 0.9 mV (rows error_after_trim and its stretch met
-there); V_DET 1.698 V, the largest V(DET) 1.731 V and V(INT) 1.710 V, the
-DI's largest V_SD 0.836 V, VTGT's largest dip 46 mV; 374 CPU-seconds
-(commit 0fb2ef9's blocks). With the resized pair of review F2 the same run
-had ended on 221 too, at 8.9 mV.
+The channel once at ff, 70 C, 1.62 V with a 55 nA pedestal (`signoff sim
+signoff/crossings/crossings.toml channel --corner ff_hot_low_supply --at
+ped_na=55`, the F2 sizes and the channel deck's gear integration, this
+session, extracted core): the search ended on code 221 with DONE at
+19.02 ms, the run frame at 1.0089 V, an error of 8.9 mV (rows
+error_after_trim and its stretch met there); V_DET 1.698 V, the largest
+V(DET) 1.743 V and V(INT) 1.711 V, the DI's largest V_SD 0.875 V, VTGT's
+largest dip 217 mV; 377 CPU-seconds. With the first cut (commit 0fb2ef9)
+the same run had ended on 221 at 0.9 mV.

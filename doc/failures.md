@@ -228,22 +228,26 @@ Figures are from `signoff sim` with mismatch samples (`--samples 40 --seed
 - **Comparator offset sigma 8.8-8.95 mV at INT (26 of 40 samples failed the
   bench's own +-5 mV sign checks).** Cause: the StrongARM's input pair
   (pfet_01v8_lvt 6/0.6, 3.6 um2) carried ~85% of the variance and the
-  minimum-length latch PMOS most of the rest. Tried: pair 27/2.2 (59 um2),
+  minimum-length latch PMOS most of the rest. Fix: pair 27/2.2 (59 um2),
   latch PMOS 3.2/0.6 and NMOS 1.5/0.6, followers 24/2.4: sigma 2.67 mV at
   tt and 2.36 mV at slow_cold (40 samples each), sign checks at +-25 mV
-  passing in 40 of 40, and every crossing's comparator bench right. Not
-  kept: in the whole channel at slow_cold with 45 nA (CI run at 7238aaa)
-  the fourth search frame ended with INT at 0.073 V, the signal follower
-  cut off and VOS at 0 V against VOR at 0.52 V, and the comparator resolved
-  OR high (CMP = 1, "too little skim"): the search ended on code 96 and the
-  run frame at 0.073 V, 927 mV of error. The same case with the large pair
-  and the first cut's latch ended on 218 (956 mV); with the first cut's
-  pair, latch and followers it ended on 65 (22.3 mV). Before the strobe the
-  pair's tail node T sat at 0.35 V with the VOS device on, and the strobe
-  lifted the cut-off VOS by 0.4 V; why the larger pair then resolves the
-  wrong way is not established yet. Fix for now: the first cut restored;
-  the offset (review F2) stays open, and the comparator bench's +-25 mV
-  sign checks print each sample's offset beside them.
+  passing in 40 of 40, and every crossing's comparator bench right.
+- **With that resize the channel's search failed at slow_cold, 45 nA** (CI
+  run at 7238aaa): the fourth search frame ended with INT at 0.073 V, the
+  signal follower cut off and VOS at 0 V against VOR at 0.52 V, and CMP
+  came out 1 ("too little skim"): code 96, 927 mV of error. The resize was
+  first taken back. Cause, found in this session: not the circuit but the
+  channel deck's integration. Its waveform showed the latch leading the
+  right way (OS 0.30 V, OR 0.11 V, 43 ns after STB), then one 20 ns
+  trapezoidal step across the ~15 ns regeneration that landed on the other
+  stable state (OS 0.02, OR 0.74), with the strobe inverter's output
+  ringing +-13 mV from step to step; frames 1, 2 and 5-9 with INT at
+  0.06-0.07 V had resolved right, so the wrong one was a matter of where
+  the steps fell. The same deck run to frame 4 decided CMP = 0 with
+  method=gear (1.4% more time points), with reltol = 3e-4 (8.5%) and with
+  reltol = 1e-4 (27%); the comparator bench, at gear and reltol = 1e-5,
+  had been right all along. Fix: the channel deck integrates by gear, and
+  the resize is back.
 - **The bolometer was never connected in the sample's deck.** Cause:
   `alter rbol = {expr}` in a .control block is not evaluated, so R_bol
   stayed open, the input was off and the ops returned garbage (and each
@@ -278,3 +282,40 @@ Figures are from `signoff sim` with mismatch samples (`--samples 40 --seed
   resized pair's 2.4-2.7 mV sigma; the first cut's is 8.8-8.95 mV. Fix: +-64
   mV with seven strobes (1 mV): the two samples then read 35.5 and 24.5 mV
   and trimmed within 56.7 and 16.8 mV.
+
+## The model's noise and agreement (benches noise, agree)
+
+Figures from `signoff sim` of each bench at the named corner (this session).
+
+- **The planted C_int fault stopped the noise model instead of raising its
+  figure.** Cause: model/noise.py refused an INT node capacitance outside
+  1-4 pF as implausible, a design range rather than a reading check, so a
+  wrongly sized C_int (0.84 pF) gave no value. Fix: only a reading outside
+  0.1-100 pF (a garbled file) is refused; at 0.84 pF the model gives
+  9.56 mV at tt and the row catches it.
+- **The agreement deck ran nothing ("TSTOP is invalid").** Cause: `tran 10u
+  {nframes*tframe}` inside .control; ngspice does not evaluate braces there.
+  Fix: the stop time from `.csparam tstop`, used as `$&tstop`.
+- **"RHS invalid" after the transient in the agreement deck.** Cause: a
+  vector made in the op's plot is not seen once `tran` opens a new plot.
+  Fix: the threshold held in a string variable (`set thrv`).
+
+## The logic's bench, reset test and flow (benches logic, flow)
+
+- **The flow could not find the RTL** ("No rule to make target
+  .../platforms/rtl/skim_ctrl.sv"). Cause: flow/config.mk's `SKIM_ROOT ?=
+  ...$(lastword $(MAKEFILE_LIST))` was expanded late, inside the stock
+  flow's Makefile. Fix: an immediate `:=` under `ifndef`.
+- **The bench's edge pedestals were wrong (56 failures).** Cause: the
+  formula for the pedestal that lands on a code's threshold had its signs
+  reversed; the bench's own checks of the edge cases caught it. Fix: ped =
+  threshold + steps x 62.5 - V_rst + 42 nA + c x 62.5, in mV and pA.
+- **Icarus refused the bench** ("sorry: Overriding the default variable
+  lifetime"). Cause: variables initialised inside loops of an initial block.
+  Fix: declared at the top of the block.
+- **The logic's test inputs would not have been committed.** Cause: `*.log`
+  is in .gitignore. Fix: the cases named `*_log.txt`.
+- **The flow's check_setup warned of two inputs with no input delay and an
+  unconstrained endpoint.** Cause: RST_N and TRIM had only a max delay.
+  Fix: an input delay of 0 anchored to the clock as well; the second run has
+  neither warning.
