@@ -204,9 +204,9 @@ def plot_agree(signoff, out):
         ax.plot(code, [r[1] for r in rows], "o", label=f"{c}: transistors")
         ax.plot(code, [r[2] for r in rows], "-", label=f"{c}: model (largest difference {worst:.2f} mV)")
     ax.axhline(1.0, color="0.5", ls="--", lw=0.8)
-    ax.set_xlabel("code (half-LSB on, 50 nA)")
+    ax.set_xlabel("code (half-LSB on, 50 nA; transistors with the extracted core)")
     ax.set_ylabel("V(INT) at 2 ms (V)")
-    ax.set_title("End voltage against code: transistors (extracted core) and the model")
+    ax.set_title("End voltage against code: transistors and the model")
     finish(fig, ax, out, "agreement.png")
 
 

@@ -46,58 +46,72 @@ and the per-sample block figures are `model/` (Python, numpy and scipy).
 
 Every figure below is from `signoff run` on both configurations
 (signoff/channel.toml, signoff/skim_core.toml) inside `.ci/run` on a clean
-clone at commit d8c5f82 on 2026-12-23 (SIGNOFF OPEN for the channel, every miss in signoff/pending; SIGNOFF PASS for the drawn core), unless the row names
-another run. "extracted" means the skimming core (skim_sink, mirror_array)
-simulated from its drawn layout's extraction with the other blocks'
-schematics; "schematic" the blocks' SPICE netlists with junction areas and
-estimated wire loads; "model" model/ over figures of transistor runs.
-Corners: tt (1.8 V, 27 C); slow_cold (ss, 1.62 V, 0 C, res and cap high);
-fast_hot (ff, 1.98 V, 70 C, res and cap low).
+clone at commit 7b53daf on 2026-12-23: **SIGNOFF PASS** for both, with
+signoff/pending empty, unless the row names another run. "extracted" means
+the skimming core (skim_sink, mirror_array) simulated from its drawn
+layout's extraction with the other blocks' schematics; "schematic" the
+blocks' SPICE netlists with junction areas and estimated wire loads;
+"model" model/ over figures of transistor runs at the same corner. (signoff
+labels a row "schematic" when any of its cells is one.) Corners: tt (1.8 V,
+27 C); slow_cold (ss, 1.62 V, 0 C, res and cap high); fast_hot (ff, 1.98 V,
+70 C, res and cap low). The datasheet, `doc/datasheet.md`, gathers the
+characteristics and plots.
 
 | row | bound | figure (worst, where) | from | state |
 |---|---|---|---|---|
-| error_after_trim | <= 100 mV, every corner, 45/50/55 nA | 24.6 mV (tt ped_na=55); 0.5 to 24.6 over the 9 points | extracted core, other blocks schematic; whole channel, search acting | met |
-| error_after_trim_stretch | <= 50 mV (stretch) | 24.6 mV (tt ped_na=55) | same | met |
-| channel_tt | <= 100 mV, tt, 50 nA | 7.35 mV | same | met |
+| error_after_trim | <= 100 mV, every corner, 45/50/55 nA | 16.8 mV (tt ped_na=55); 2.2 to 16.8 over the 9 points | extracted core, other blocks schematic; whole channel, search acting | met |
+| error_after_trim_stretch | <= 50 mV (stretch) | 16.8 mV (tt ped_na=55) | same | met |
+| channel_tt | <= 100 mV, tt, 50 nA | 14.6 mV | same | met |
 | skim_flatness | <= 250 pA, every corner | 44.6 pA (slow_cold); 39.0, 44.6, 31.3 at tt, slow_cold, fast_hot | extracted | met |
 | skim_flatness_extracted | <= 250 pA, every corner (skim_core) | 44.6 pA (slow_cold); 39.0, 44.6, 31.3; with zero DRC errors (KLayout and Magic) and an LVS match on both cells, the layout fault caught | extracted | met |
 | sink_startup | <= 100 us, every corner | 84.5 us (fast_hot); 77.5, 81.5, 84.5 | extracted | met |
 | sink_loop_stability | >= 60 deg, every corner | 66.1 deg (fast_hot); 66.5, 67.3, 66.1 | extracted | met |
-| reset_ref_stability | >= 60 deg, every corner | 77.3 deg (fast_hot) | schematic | met |
+| reset_ref_stability | >= 60 deg, every corner | 77.3 deg (fast_hot); 78.0, 79.0, 77.3 | schematic | met |
 | supply_current | <= 8 uA, tt | 3.17 uA | extracted core, other blocks schematic | met |
-| mismatch_yield | >= 0.96 of 50 samples, slow_cold | 1.00 (50 of 50 within 100 mV; error median 9.9, max 56.7 mV, sample 1 with a 35.5 mV offset) | model over each sample's transistor runs (extracted core) | met |
-| output_noise | <= 5 mV rms | not built yet (the skim path's own .noise run, bench skim_noise at fast_hot, schematic, commit cd00d2c: 4.03 mV with the bolometer and kT/C, without the DI and VRST) | model | open |
-| model_agreement | <= 20 mV, tt and slow_cold | not built yet | model | open |
-| logic_bench, logic_reset | 0 failures, 0 unknown outputs | not built yet | Icarus | open |
-| flow_routed, flow_slack_slow, flow_slack_fast | 0 violations, slack >= 0 | not built yet | OpenROAD | open |
+| output_noise | <= 5 mV rms, every corner | 3.87 mV (fast_hot); 3.47, 3.13, 3.87; an estimate from .noise | model over .noise of the extracted core and the input | met |
+| mismatch_yield | >= 0.96 of 50 samples, slow_cold | 1.00 (50 of 50 within 100 mV; error median 8.9, max 31.2 mV, sample 22 with a 2.5 mV offset; offsets' sigma 2.8 mV) | model over each sample's transistor runs (extracted core) | met |
+| model_agreement | <= 20 mV, tt and slow_cold | 1.06 mV (tt); 0.92 at slow_cold; 8 codes around the trimmed one at 50 nA | model against transistor frames (extracted core) | met |
+| logic_bench | 0 failures | 0 of 1,136,820 checks, 171 searches | Icarus, around the channel's behavioural model | met |
+| logic_reset | 0 unknown outputs | 0 (7,103 samples, from X everywhere) | Icarus | met |
+| flow_routed | 0 violations | 0 (routing DRC 0, antenna 0) | stock OpenROAD flow, sky130hd | met |
+| flow_slack_slow, flow_slack_fast | >= 0 ns, 5% derate | 0.577 ns, 0.162 ns (hold; setup over 3 us) | same | met |
+
+The four planted faults are caught (same run): a reference unit drawn on
+the SUMX bus (LVS, skim_core), the reset reference's Miller capacitors
+written to ground (reset_ref_stability), C_int's plates drawn at a quarter
+of their area (output_noise, the model's row) and the thermometer decoder
+off by one (logic_bench).
 
 The search at tt, 50 nA (the same run, the channel bench's log; `make trim`
 prints this table):
 
 | frame | role | code | V(INT) at the strobe | CMP |
 |---|---|---|---|---|
-| 1 | run (half-LSB on) | 128 | 1.7178 V | 1 |
-| 2 | search (half-LSB off) | 128 | 1.7207 V | 1 |
+| 1 | run (half-LSB on) | 128 | 1.7146 V | 1 |
+| 2 | search (half-LSB off) | 128 | 1.7176 V | 1 |
 | 3 | search | 192 | 0.0719 V | 0 |
-| 4 | search | 160 | 0.2266 V | 0 |
-| 5 | search | 144 | 0.9825 V | 0 |
-| 6 | search | 136 | 1.3702 V | 1 |
-| 7 | search | 140 | 1.1791 V | 1 |
-| 8 | search | 142 | 1.0806 V | 1 |
-| 9 | search | 143 | 1.0324 V | 1 |
-| 10 | run (half-LSB on) | 143 | 1.0074 V | 1 (7.35 mV above the target, inside the comparator's offset spread) |
+| 4 | search | 160 | 0.2525 V | 0 |
+| 5 | search | 144 | 0.9903 V | 0 |
+| 6 | search | 136 | 1.3707 V | 1 |
+| 7 | search | 140 | 1.1831 V | 1 |
+| 8 | search | 142 | 1.0864 V | 1 |
+| 9 | search | 143 | 1.0392 V | 1 |
+| 10 | run (half-LSB on) | 143 | 1.0146 V | 1 (14.6 mV above the target: code 144 would end ~33 mV under it) |
 
-Final codes over the corners and pedestals (same run): tt 62 / 143 / 225, slow_cold 65 / 146 / 228, fast_hot 59 / 140 / 221 for 45 / 50 / 55 nA, so the trim range's ends are not reached; the largest V(DET) over a run 1.920 V (slow_cold, 55 nA, under the plan's 1.95 V; review F6), the DI's largest V_SD 1.73 V at tt, 50 nA, and the strobes' largest dip of VTGT 32-72 mV (review F3).
+Final codes over the corners and pedestals (same run): tt 62 / 143 / 225, slow_cold 65 / 146 / 228, fast_hot 59 / 140 / 221 for 45 / 50 / 55 nA, so the trim range's ends are not reached; the largest V(DET) over a run 1.924 V (slow_cold, 55 nA, under the plan's 1.95 V; review F6), the DI's largest V_SD 1.84 V, and the strobes' largest dip of VTGT 150-330 mV, at the strobe's fall after the decision (review F3).
 
 Block figures beside the rows. tt from the CI run above (`make
 review-runs`); slow_cold and fast_hot from `make review-corners` at commit
-d8c5f82 on 2026-12-23. tt / slow_cold / fast_hot:
+7b53daf on 2026-12-23; the offset's sigma from `signoff sim
+signoff/channel.toml comparator --samples 40 --seed 1` at tt and slow_cold
+(the netlists of 7b53daf, the same day). tt / slow_cold / fast_hot:
 
 | bench | figure | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
 | comparator | sign at +25 / -25 mV, INT at 1.9 / 0.1 V | 1 0 1 0 | 1 0 1 0 | 1 0 1 0 |
-| comparator | systematic offset at INT, followers and StrongARM (mV) | 0.72 | 0.22 | 1.69 |
-| comparator | kick on VTGT at STB rise / fall, bench VTGT alone (mV) | 5.5 / 122 | 2.3 / 70 | 9.5 / 176 |
+| comparator | systematic offset at INT, followers and StrongARM (mV) | 1.57 | 0.44 | 3.78 |
+| comparator | offset's sigma at INT over 40 mismatch samples (mV; review F2: <= 4) | 2.67 | 2.36 | not run |
+| comparator | kick on VTGT at STB rise / fall, bench VTGT alone (mV) | 7.3 / 324 | 3.3 / 208 | 13.4 / 429 |
 | frontend | V_DET (V), 50 nA | 1.795 | 1.866 | 1.694 |
 | frontend | DI V_SD at INT 1.4 V / at INT 0.05 V (V) | 0.39 / 1.74 | 0.47 / 1.81 | 0.29 / 1.64 |
 | codesweep | LSB, largest / smallest step (pA) | 61.6, 64.8 / 48.3 | 61.4, 66.4 / 48.5 | 61.8, 66.8 / 44.1 |
@@ -150,18 +164,24 @@ comparator's decision, then the final code and the error against 1.0 V. A
 pedestal outside the trim range ends at code 0 or 255 with DONE, and the
 report says so. A run takes about 5 CPU-minutes at tt.
 
-`make test` runs the project's own tests: the logic's self-checking Icarus
-bench (frame timing, the search, TRIM held until DONE and re-trims), the
-main job's pedestal checks and report reading, the generated netlist, and
-the model's parts against known answers (an end voltage in closed form, the
-search with an offset of either sign, the worst of unequal values in both
-orders, garbled or missing block figures and false operating points that
-must fail).
+`make test` runs the project's own tests: a short Icarus test of the
+search (tests/cases/tb_skim_ctrl.sv: frame timing, TRIM held until DONE and
+re-trims), the main job's pedestal checks and report reading, the generated
+netlist, the model's parts against known answers (an end voltage in closed
+form, the search with an offset of either sign, the worst of unequal values
+in both orders, garbled or missing block figures and false operating points
+that must fail), the noise model's integrals (a resistor's 4kT/R through
+the bench's own reading, white and 1/f noise through the window against
+their closed forms), the agreement's comparison, the readers of the logic
+bench's and the flow's reports, and the plots' readers.
 
 Other targets: `make layout` (the GDS), `make layout-png`, `make sim
 BENCH=b CORNER=c` (one bench at one corner), `make review-corners` (the
 review's block benches at every corner), `make crossings` (the crossings,
-outside CI, recorded in doc/crossings.md).
+outside CI, recorded in doc/crossings.md), `make logic` (the logic's
+self-checking bench and reset test), `make flow` (the stock OpenROAD flow
+on the logic, products in build/flow/work), `make plots` (the datasheet's
+plots from the run folders of `make signoff` and `make review-runs`).
 
 ## Sign-off
 
@@ -183,23 +203,39 @@ fixed-seed samples at slow_cold it writes one deck with every block
 (`benches/mc_blocks.sp`, the sample's own mismatch draw), draws the
 sample's pedestal uniformly over 50 nA +-10% from its seed, reads the
 sample's legs, I_det(V), the whole INT node's C(V), V_rst and comparator
-offset (a five-strobe bisection), runs the search of `rtl/skim_ctrl.sv` on
+offset (a bisection over +-64 mV in seven strobes), runs the search of `rtl/skim_ctrl.sv` on
 `model/channel.py` (C dV/dt = I_det(V) - I_skim(code, V) - I_int(V) over
 2 ms from V_rst) and prints `within` and `error_mv`. `python3
 model/mc_summary.py DIR` summarises a run.
 
+The noise row is the bench `noise` (model over .noise): one deck holds the
+skim path into INT held at 1.0 V (read through a current-controlled source,
+so every device's part is kept), the input with the bolometer and VTGT's
+10 kohm, and the reset reference; it finds the trimmed code for 55 nA,
+measures the whole INT node's C, and `model/noise.py` integrates each PSD
+through the 2 ms window from 0.01 Hz, adds the reference source's 2qI
+through its simulated transfer, reset kT/C and the reset level, and prints
+`total_mv` and its split by block and noise type. The agreement row is the
+command bench `agree`: eight 2 ms frames of the analog channel on
+transistors at fixed codes around the model's trimmed code (the controls
+from kit inverters), against the model's end voltage from the same
+corner's block figures. The logic's rows are the command bench `logic`
+(benches/logic/: a self-checking bench around a behavioural model of the
+channel, and the reset test from X everywhere) and `flow` (flow/: the
+kit's stock OpenROAD flow, sky130hd, slow and fast Liberty, 5% derate).
+
 `.ci/run` installs what the project uses, runs `make test`, `make signoff`
 and `make review-runs` (the design review's block benches, which hold no
-row, at tt), and prints `signoff/pending`. On this project's 8-core machine the whole of .ci/run took 753 s of wall time and 5,329 CPU-seconds (89 CPU-minutes; CI run at d8c5f82). The channel's row runs fill the cores: about 89 CPU-minutes over two cores is about 45 minutes of simulation, plus the longest single run, so a 2-core machine should need about 50 minutes, inside CI's 120 (estimated from the ledger, not run on 2 cores).
+row, at tt), and prints `signoff/pending`. On this project's 8-core machine the whole of .ci/run took 1,371 s of wall time (23 minutes) and 9,092 CPU-seconds (152 CPU-minutes; CI run at 7b53daf). With every core busy each run costs more CPU than alone: the nine channel runs took 508-617 s each there against 281-290 s alone. From the runs' CPU alone (the ledger below) the whole is about 95 CPU-minutes, so a 2-core machine should need about 50-60 minutes, inside CI's 120 (estimated from the ledger, not run on 2 cores).
 
 CPU ledger: one thread a run, measured by `/usr/bin/time` around `signoff
 sim` of each bench on this machine (8 cores, other runs beside it) during
-the work on commits 4b093ac to d8c5f82, 2026-12-22/23; CPU-seconds a run,
+the work on commits 4b093ac to 7b53daf, 2026-12-22/23; CPU-seconds a run,
 and the runs that CI makes:
 
 | run | CPU-s a run | runs in CI | CPU-min in CI |
 |---|---|---|---|
-| channel (whole channel, 21.2 ms; error_after_trim, its stretch and channel_tt share them) | 294 (tt, quiet machine) to 452 (slow_cold, loaded) | 9 | 45-68 |
+| channel (whole channel, 21.2 ms; error_after_trim, its stretch and channel_tt share them) | 290 (tt) and 281 (slow_cold, 45 nA) beside three other runs; 508-617 in CI with every core busy | 9 | 43-93 |
 | mc_trim (one mismatch sample's deck and the model) | 32-69, 39 on average over 50 (6 at once) | 50 | 33 |
 | supply | 94 | 1 | 1.6 |
 | startup | 32-33 | 3 | 1.6 |
@@ -208,10 +244,17 @@ and the runs that CI makes:
 | stability | 1.2-1.6 | 3 | 0.1 |
 | skim_core's own checks (extraction, DRC, LVS, layout fault) besides sink_flat | ~30 | 1 | 0.5 |
 | review runs at tt: comparator, frontend, codesweep, resetref | 27-32, 28-32, 17-50, 7-8 | 4 | 1.5 |
-| make test, make layout | 2, 1 | 1 | 0.05 |
+| noise | 24-27 | 3 | 1.3 |
+| agree (block deck and eight frames) | 66-74 | 2 | 2.5 |
+| logic (bench and reset test) | 15 | 1 | 0.25 |
+| flow (the stock flow) | 103-126 | 1 | 2.1 |
+| faults: noise (3 corners), stability (3), logic, and the layout fault | 75, 4, 15, ~10 | 1 each | 1.7 |
+| make test, make layout | 4, 1 | 1 | 0.1 |
 
 ## Documents
 
+- `doc/datasheet.md`: the datasheet: pins, operating conditions, the
+  characteristics over the corners and the main plots (`make plots`).
 - `doc/design_review.rst`: the review's findings (the plan's and the first
   landing's), each with its fix and the test or run that covers it.
 - `doc/crossings.md`: the crossings of the specification's ranges.

@@ -1,0 +1,136 @@
+# trope-skim datasheet: trimmed pedestal-skimming readout channel
+
+One column of an uncooled long-wave infrared microbolometer readout on
+SkyWater SKY130 (sky130A), for 1.62 to 1.98 V and 0 to 70 C. The channel
+integrates a bolometer's current for 2 ms on a 2 pF MIM node and removes its
+~50 nA bias pedestal with a trimmed current sink, so that only the signal
+moves the node. A built-in successive-approximation search trims the skim in
+eight 2 ms frames on a shuttered pixel and returns the code on pins.
+
+Unless a row says otherwise, every figure is from `.ci/run` on a clean clone
+at commit 7b53daf (2026-12-23): `signoff run` on signoff/channel.toml and
+signoff/skim_core.toml (both SIGNOFF PASS) and the review benches at tt.
+"extracted" means the skimming core (skim_sink, mirror_array) simulated from
+its drawn layout's extraction with the other blocks' schematics;
+"schematic" the blocks' netlists with junction areas and estimated wire
+loads; "model" model/ over figures of transistor runs at the same corner.
+Corners: tt (1.8 V, 27 C); slow_cold (ss, 1.62 V, 0 C, resistors and
+capacitors high); fast_hot (ff, 1.98 V, 70 C, resistors and capacitors low).
+
+## Blocks
+
+- Direct-injection input (di_input): pfet_01v8, gate on VTGT, its own
+  n-well on DET.
+- Skimming sink (skim_sink, drawn): three subthreshold self-biased cascode
+  tops (output, dump, reference) on a buffered gate line, with its
+  start-up.
+- Mirror array (mirror_array, drawn): 133 identical nfet_01v8 units (each
+  a chain of three 1.42/19 um pieces, 80.9 um2) in a common-centroid grid
+  with a dummy ring: reference 50, fixed 42, 15 unary 1 nA legs, a 16-unit
+  M-2M divider of one unit's 1 nA for 500 / 250 / 125 / 62.5 pA and the
+  31.25 pA half-LSB, and 10 aux units for the bias.
+- Integrator: C_int 2 pF (two cap_mim_m3_1 plates), PMOS reset switch to
+  VRST, matched nfet_01v8_lvt source followers on INT and on VTGT.
+- Reset reference (reset_ref): two-stage Miller OTA, VRST = 1.4 x VTGT.
+- StrongARM comparator with a NOR SR latch.
+- skim_ctrl (rtl/skim_ctrl.sv): frame sequencer and SAR, synthesisable
+  SystemVerilog, routed by the kit's stock OpenROAD flow (sky130hd).
+
+## Pins
+
+| pin | kind | level | note |
+|---|---|---|---|
+| DET | analog in | 1.69-1.92 V in use | bolometer node; the bolometer returns to its bias rail |
+| VTGT | analog in | 1.0 V | the target and the DI's gate; drive through <= 10 kohm, quiet below 500 Hz; each strobe kicks it (below) |
+| IREF | analog in (current) | 50 nA into the pin | the skim's reference; the pin sits at 0.34-0.61 V (D) |
+| CLK | digital in | 0 / VDD | 64 kHz frame clock |
+| RST_N | digital in | 0 / VDD | asynchronous assert, released on a clock edge |
+| TRIM | digital in | 0 / VDD | a rising edge asks for a search; ignored during one |
+| CODE[7:0] | digital out | 0 / VDD | the trim code |
+| DONE | digital out | 0 / VDD | 1 from the end of a search until the next TRIM edge |
+| VDD, VSS | supply | 1.62-1.98 V | |
+
+## Operating conditions
+
+| quantity | min | typ | max |
+|---|---|---|---|
+| VDD | 1.62 V | 1.8 V | 1.98 V |
+| temperature | 0 C | 27 C | 70 C |
+| bolometer | | 10 Mohm x 50 nA / pedestal | |
+| pedestal | 45 nA | 50 nA | 55 nA |
+| VTGT | | 1.0 V | |
+| IREF | | 50 nA (1 Gohm, 2 pF at the bench) | |
+| CLK | | 64 kHz (15.625 us) | |
+
+## Timing
+
+Frame: 134 clock cycles: reset 4 (62.5 us; the frame's code is applied at
+its start), integrate 128 (2.000 ms), strobe 1, decide 1. After RST_N the
+channel runs frames at code 128, half-LSB on. A TRIM edge starts eight search
+frames at the next frame boundary, MSB first, half-LSB off; DONE rises after
+the eighth, and the run frames that follow use the code with the half-LSB
+on. A search takes 16.75 ms after its boundary; from power-up with TRIM at
+1.2 ms, DONE rose at 19.02 ms at every corner (bench channel).
+
+## Characteristics
+
+min / typ / max are over the three corners (typ is tt); each names its run.
+
+| characteristic | min | typ | max | unit | from |
+|---|---|---|---|---|---|
+| error after trim, 45 / 50 / 55 nA (row <= 100 mV, stretch <= 50) | 2.2 | 14.6 (50 nA) | 16.8 | mV | extracted, bench channel, 9 runs |
+| final code, 45 / 50 / 55 nA | 59 / 140 / 221 | 62 / 143 / 225 | 65 / 146 / 228 | | extracted, bench channel |
+| error after trim, 50 mismatch samples at slow_cold (row: >= 48 within 100 mV) | 50 of 50 within; median 8.9 | | 31.2 | mV | model, mc_trim |
+| skim change over INT = 0.6-1.4 V at 50 nA (row <= 250 pA) | 31.3 | 39.0 | 44.6 | pA | extracted, sink_flat |
+| skim output resistance at code 128 | 18.5 | 21.1 | 26.3 | Gohm | extracted, sink_flat |
+| trim step (LSB), half-LSB off | 61.4 | 61.6 | 61.8 | pA | extracted, codesweep (tt in CI; slow_cold, fast_hot by `make review-corners` at 7b53daf) |
+| largest / smallest code step | | 64.8 / 48.3 | 66.8 / 44.1 | pA | same |
+| I(255) / IREF | 1.144 | 1.147 | 1.151 | | same |
+| integrated noise at 2 ms (row <= 5 mV rms) | 3.13 | 3.47 | 3.87 | mV rms | model over .noise, noise bench (an estimate) |
+| model against transistors, 8 codes (row <= 20 mV) | 0.92 (slow_cold) | 1.06 | | mV | model vs extracted, agree |
+| start-up from the supply ramp to 1% (row <= 100 us) | 77.5 | 77.5 | 84.5 | us | extracted, startup |
+| sink loop phase margin (row >= 60 deg) | 66.1 | 66.5 | 67.3 | deg | extracted, sink_loop |
+| reset reference phase margin (row >= 60 deg) | 77.3 | 78.0 | 79.0 | deg | schematic, stability |
+| supply current, frame average (row <= 8 uA, tt) | | 3.17 | | uA | extracted core, supply |
+| comparator offset at INT, systematic | 0.44 | 1.57 | 3.78 | mV | schematic, comparator |
+| comparator offset at INT, sigma of 40 mismatch samples | 2.36 (slow_cold) | 2.67 | | mV | schematic, comparator `--samples 40 --seed 1` (runs of 2026-12-23, netlists of 7b53daf) |
+| INT within 1 mV of VRST after the reset closes | 15.9 | 17.2 | 18.8 | us | schematic, resetref |
+| V_DET at 50 nA | 1.694 | 1.795 | 1.866 | V | schematic, frontend |
+| largest V(DET) over a run | 1.767 | 1.846 | 1.924 | V | extracted, channel |
+| VTGT's largest dip at a strobe, in the channel | 150 | 250 | 330 | mV | extracted, channel (at the strobe's fall, after the decision, < 1 us) |
+| logic: failed checks / unknown outputs after reset | | 0 / 0 | | | Icarus, logic (1,136,820 checks, 171 searches) |
+| logic routed: violations; worst slack slow / fast | | 0; 0.577 / 0.162 | | ns | OpenROAD, flow (hold-limited; 5% derate) |
+
+## Plots
+
+Drawn by `make plots` (scripts/plots.py, from the run folders of the CI
+run above and of `make review-corners`); the PNGs are generated files.
+
+![skim current against V(INT)](plots/skim_vs_vint.png)
+
+![trim transfer and DNL](plots/trim.png)
+
+![one search at tt, 50 nA](plots/search.png)
+
+![noise split](plots/noise_split.png)
+
+![error after trim over the mismatch samples](plots/mc_error.png)
+
+![model against transistors](plots/agreement.png)
+
+![the drawn core](layout.png)
+
+## Notes
+
+- The noise figure is an estimate from .noise: ngspice has no periodic
+  noise analysis and its devices are silent in transient. Shot noise of the
+  output legs, of the reference leg mirrored and of the reference source's
+  own 2qI dominate in about equal parts; the units' flicker is ~16% of the
+  variance.
+- The specification's memory pattern test does not apply: the channel
+  holds no memory (the code register is logic, covered by the logic bench
+  and the reset test).
+- A pedestal outside the trim range (42 to 57.9 nA of skim) ends the search
+  at code 0 or 255.
+- VTGT is shared by a row's columns in an array; each column's strobe
+  kicks its own DI gate, after the decision.
