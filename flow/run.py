@@ -40,12 +40,17 @@ class FlowError(RuntimeError):
     """The flow failed, or a report that the bench must read is missing or garbled."""
 
 
+def _last_count(pattern, text, missing):
+    """The last count that pattern finds in a log; none found fails."""
+    counts = pattern.findall(text)
+    if not counts:
+        raise FlowError(missing)
+    return int(counts[-1])
+
+
 def read_drc_log(text):
     """Violations left by the detailed router: its last DRT-0199 count."""
-    counts = DRC_COUNT.findall(text)
-    if not counts:
-        raise FlowError("the detailed route log has no violation count (DRT-0199)")
-    return int(counts[-1])
+    return _last_count(DRC_COUNT, text, "the detailed route log has no violation count (DRT-0199)")
 
 
 def read_drc_report(text):
@@ -58,10 +63,7 @@ def read_drc_report(text):
 
 def read_antenna_log(text):
     """Nets that break the antenna rule after the router's repair: the last ANT-0002 count."""
-    counts = ANTENNA_NETS.findall(text)
-    if not counts:
-        raise FlowError("the detailed route log has no antenna check (ANT-0002)")
-    return int(counts[-1])
+    return _last_count(ANTENNA_NETS, text, "the detailed route log has no antenna check (ANT-0002)")
 
 
 def read_corners(text):

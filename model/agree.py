@@ -48,7 +48,7 @@ ROOT = Path(__file__).resolve().parent.parent
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
-from model.blocks import FalseStateError, read_blocks  # noqa: E402
+from model.blocks import FalseStateError, number, read_blocks  # noqa: E402
 from model.channel import ModelError, V_TARGET, trim_error, v_end  # noqa: E402
 from model import mc_trim  # noqa: E402
 
@@ -146,16 +146,6 @@ run_deck = mc_trim.run_ngspice
 
 # --- reading the transistor run
 
-def _number(text, what):
-    try:
-        x = float(text)
-    except (TypeError, ValueError):
-        raise ModelError(f"{what}: {text!r} is not a number") from None
-    if not math.isfinite(x):
-        raise ModelError(f"{what}: {text!r} is not finite")
-    return x
-
-
 def read_frames(log_text, schedule):
     """The frames of the transistor run, checked against the schedule: every
     frame there once, its times where the schedule puts them, the code and
@@ -169,14 +159,14 @@ def read_frames(log_text, schedule):
         if w[0] == "frame":
             if len(w) != 2 + len(FRAME_FIELDS):
                 raise ModelError(f"garbled frame line: {ln.strip()!r}")
-            n = int(_number(w[1], "frame number"))
+            n = int(number(w[1], "frame number"))
             if n in rows:
                 raise ModelError(f"frame {n} twice in the log")
-            rows[n] = [_number(x, f"frame {n} {f}") for x, f in zip(w[2:], FRAME_FIELDS)]
+            rows[n] = [number(x, f"frame {n} {f}") for x, f in zip(w[2:], FRAME_FIELDS)]
         elif w[0] == "fig" and len(w) >= 2 and w[1] == "vdet_v":
             if len(w) != 3:
                 raise ModelError(f"garbled figure line: {ln.strip()!r}")
-            vdet = _number(w[2], "vdet_v")
+            vdet = number(w[2], "vdet_v")
     if vdet is None:
         raise ModelError("figure vdet_v missing from the frames' log")
     if sorted(rows) != list(range(1, len(schedule) + 1)):

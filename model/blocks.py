@@ -55,7 +55,8 @@ class FalseStateError(BlockError):
     a leg far from its size)."""
 
 
-def _number(text, what):
+def number(text, what):
+    """A figure as a finite float; a missing or garbled one fails."""
     try:
         x = float(text)
     except (TypeError, ValueError):
@@ -74,17 +75,17 @@ def read_log(text):
             continue
         key, n = w[0], len(w)
         if key == "fig" and n == 3:
-            figs[w[1]] = _number(w[2], w[1])
+            figs[w[1]] = number(w[2], w[1])
         elif key == "strobe" and n == 3:
-            strobes.append((_number(w[1], "strobe level"), _number(w[2], "strobe CMP")))
+            strobes.append((number(w[1], "strobe level"), number(w[2], "strobe CMP")))
         elif key == "leg" and n == 4:
-            code, half = int(_number(w[1], "leg code")), int(_number(w[2], "leg half"))
-            legs[(code, half)] = _number(w[3], f"leg {code}")
+            code, half = int(number(w[1], "leg code")), int(number(w[2], "leg half"))
+            legs[(code, half)] = number(w[3], f"leg {code}")
         elif key == "sw" and n == 6:
-            code, v = int(_number(w[1], "sweep code")), round(_number(w[2], "sweep V"), 6)
-            sweeps[(code, v)] = tuple(_number(x, f"sweep {code} at {v} V") for x in w[3:])
+            code, v = int(number(w[1], "sweep code")), round(number(w[2], "sweep V"), 6)
+            sweeps[(code, v)] = tuple(number(x, f"sweep {code} at {v} V") for x in w[3:])
         elif key == "cac" and n == 3:
-            cac[round(_number(w[1], "cac V"), 6)] = _number(w[2], "cac value")
+            cac[round(number(w[1], "cac V"), 6)] = number(w[2], "cac value")
         elif key in ("fig", "strobe", "leg", "sw", "cac"):
             raise BlockError(f"garbled line: {ln.strip()!r}")
     for name in FIGURES:

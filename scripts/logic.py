@@ -1,7 +1,8 @@
 """The logic's command bench (rows logic_bench and logic_reset): builds the
 self-checking bench (benches/logic/tb_logic.sv) and the reset test
 (benches/logic/tb_reset.sv), each with rtl/skim_ctrl.sv and the behavioural
-channel (benches/logic/channel_model.sv), in Icarus (iverilog -g2012), runs
+channel (benches/logic/channel_model.sv; benches/logic/harness.svh joins
+them), in Icarus (iverilog -g2012), runs
 them in vvp and prints
 
     failures = N          failed checks of the self-checking bench
@@ -92,7 +93,7 @@ def run_bench(name, bench, work):
         raise LogicError("Icarus Verilog (iverilog, vvp) is not on PATH")
     image = work / f"{name}.vvp"
     image.unlink(missing_ok=True)
-    built = subprocess.run([iverilog, "-g2012", "-o", str(image), *COMMON, bench],
+    built = subprocess.run([iverilog, "-g2012", "-I", "benches/logic", "-o", str(image), *COMMON, bench],
                            cwd=ROOT, capture_output=True, text=True)
     (work / f"{name}.build.log").write_text(built.stdout + built.stderr)
     if built.returncode != 0 or not image.is_file():

@@ -43,15 +43,7 @@ module tb_logic;
     localparam int  SEED     = 20261223;
 
     logic clk = 1'b0, rst_n = 1'b0, trim = 1'b0;
-    logic rst_int, strobe, half, done, cmp;
-    logic [14:0] therm;
-    logic [3:0]  b;
-    logic [7:0]  code;
-
-    skim_ctrl dut (.clk, .rst_n, .trim, .cmp, .rst_int, .strobe, .therm, .b, .half, .code, .done);
-    channel_model ch (.clk, .rst_int, .strobe, .therm, .b, .half, .cmp);
-
-    always #(TCK / 2) clk = ~clk;
+    `include "harness.svh"
 
     // ---- bookkeeping
     int checks = 0, failures = 0, searches = 0;

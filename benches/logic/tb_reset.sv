@@ -23,15 +23,7 @@ module tb_reset;
 
     logic clk = 1'b0;
     logic rst_n, trim;  // no initial values: X
-    logic rst_int, strobe, half, done, cmp;
-    logic [14:0] therm;
-    logic [3:0]  b;
-    logic [7:0]  code;
-
-    skim_ctrl dut (.clk, .rst_n, .trim, .cmp, .rst_int, .strobe, .therm, .b, .half, .code, .done);
-    channel_model ch (.clk, .rst_int, .strobe, .therm, .b, .half, .cmp);
-
-    always #(TCK / 2) clk = ~clk;
+    `include "harness.svh"
 
     // The 31 output bits, as d_cosim's output vector orders them.
     wire [30:0] outs = {done, code, half, b, therm, strobe, rst_int};
