@@ -226,7 +226,7 @@ kit's stock OpenROAD flow, sky130hd, slow and fast Liberty, 5% derate).
 
 `.ci/run` installs what the project uses, runs `make test`, `make signoff`
 and `make review-runs` (the design review's block benches, which hold no
-row, at tt), and prints `signoff/pending`. On this project's 8-core machine the whole of .ci/run took 1,371 s of wall time (23 minutes) and 9,092 CPU-seconds (152 CPU-minutes; CI run at 7b53daf). With every core busy each run costs more CPU than alone: the nine channel runs took 508-617 s each there against 281-290 s alone. From the runs' CPU alone (the ledger below) the whole is about 95 CPU-minutes, so a 2-core machine should need about 50-60 minutes, inside CI's 120 (estimated from the ledger, not run on 2 cores). A second clean-clone CI run at 35c53e3 (the datasheet and its plots added) gave the same figures in every row, in 1,138 s of wall time and 7,446 CPU-seconds.
+row, at tt), and prints `signoff/pending`. On this project's 8-core machine the whole of .ci/run took 1,371 s of wall time (23 minutes) and 9,092 CPU-seconds (152 CPU-minutes; CI run at 7b53daf). With every core busy each run costs more CPU than alone: the nine channel runs took 508-617 s each there against 281-290 s alone. A second clean-clone CI run at 35c53e3 (the datasheet and its plots added) gave the same figures in every row, in 1,138 s of wall time and 7,446 CPU-seconds. On two cores (a clean clone at 3df52dc, `.ci/run` under `taskset -c 0,1`, so signoff ran two simulations at a time) the whole of .ci/run took 3,813 s of wall time (64 minutes, inside CI's 120) and 7,440 CPU-seconds, both configurations SIGNOFF PASS with the same figures in every row; the channel runs took 341-492 CPU-seconds each there.
 
 CPU ledger: one thread a run, measured by `/usr/bin/time` around `signoff
 sim` of each bench on this machine (8 cores, other runs beside it) during
