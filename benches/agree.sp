@@ -12,9 +12,9 @@ agree: the analog channel on transistors, eight frames at fixed codes (command b
 * inv_1 giving XB and the second X, as in ctrl.spice; the reset switch's gate
 * RSTB is an inv_1 of rst_int, the strobe a buf_1, CMP loads a buf_1.
 *
-* Frame n (n = 0..7), as the logic makes it (rtl/skim_ctrl.sv), 134 cycles
-* of the 64 kHz clock from t_n = n x 134 x tck: the frame's code applied at
-* t_n, the reset switch closed for 4 cycles (62.5 us), integration for 128
+* Frame n (n = 0..7), as the logic makes it (rtl/skim_ctrl.sv), 35 cycles
+* of the 16 kHz clock from t_n = n x 35 x tck: the frame's code applied at
+* t_n, the reset switch closed for 1 cycle (62.5 us), integration for 32
 * cycles (2.000 ms), the strobe for one cycle, one decide cycle. The sources
 * of the code (model/agree.py writes them):
 *   V nodes therm0_s .. therm14_s, b0_s .. b3_s, half_s: rtl/skim_ctrl.sv's
@@ -36,15 +36,15 @@ agree: the analog channel on transistors, eight frames at fixed codes (command b
 * DOPEN_US: when RSTB crosses VDD/2 rising (the switch opens), in us from
 * the frame's start; VRST and VINT_CLOSED 50 ns before it; VINT_OPEN 1 us
 * after it (the switch's injection done); DINT_NS: the integration time less
-* 128 cycles (2.000 ms), in ns, to the reading 20 ns before STB crosses
+* 32 cycles (2.000 ms), in ns, to the reading 20 ns before STB crosses
 * VDD/2, where VINT_END is read (as benches/channel.sp reads V(INT) before
 * the comparator fires); CMP after
 * the strobe; CODE_SEEN and HALF_SEEN decoded from the array's control pins
 * at TREAD (each against VDD/2). Then
 *   fig vdet_v V, and the run's cost from rusage.
 
-.param tck=15.625u
-.param tframe={134*tck}
+.param tck=62.5u
+.param tframe={35*tck}
 .param nframes=8
 .csparam tstop={nframes*tframe}
 .csparam tckv={tck}
@@ -64,11 +64,11 @@ Vbol VBOL 0 2.3
 Rbol VBOL DET 1e15
 Ical 0 DET {ped_na*1n}
 
-* the logic's reset and strobe outputs, each frame: rst_int high for cycles
-* 0-3, strobe high for cycle 132; 5 ns edges, through 1 kohm
-Vrsti rst_s 0 pulse({vdd} 0 {4*tck} 5n 5n {130*tck-5n} {tframe})
+* the logic's reset and strobe outputs, each frame: rst_int high for cycle
+* 0, strobe high for cycle 33; 5 ns edges, through 1 kohm
+Vrsti rst_s 0 pulse({vdd} 0 {1*tck} 5n 5n {34*tck-5n} {tframe})
 Rrsti rst_s rst_a 1k
-Vstbi stb_s 0 pulse(0 {vdd} {132*tck} 5n 5n {tck-5n} {tframe})
+Vstbi stb_s 0 pulse(0 {vdd} {33*tck} 5n 5n {tck-5n} {tframe})
 Rstbi stb_s strobe_a 1k
 
 * kit cells on the analog controls, as netlist/ctrl.spice has them
@@ -205,7 +205,7 @@ foreach n 1 2 3 4 5 6 7 8
   meas tran fhalf find half_seen at=$&tread
   let t0 = ($n - 1) * tframev
   let dopen_us = (topen - t0) * 1e6
-  let dint_ns = (tread - topen - 128*tckv) * 1e9
+  let dint_ns = (tread - topen - 32*tckv) * 1e9
   echo "frame $n $&dopen_us $&dint_ns $&fvrst $&fvic $&fvio $&fvend $&fcmp $&fcode $&fhalf"
 end
 .endc

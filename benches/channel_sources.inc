@@ -23,7 +23,8 @@
 .param tnoise=10u
 .param tdnoise=1.234u
 .param sig_n={sqrt(2*1.380649e-23*tbol*rbol/tnoise)}
-.param tck=15.625u
+.param tck=62.5u
+.param tclk0=40u
 .param trel=150u
 .param tcal=140u
 
@@ -35,19 +36,16 @@ Rtgt vtgt_s VTGT 10k
 Iref 0 IREF pwl(0 0 10u 50n)
 Rref IREF 0 1G
 Cref IREF 0 2p
-* CLK: the edges of pulse(0 vdd 20u 5n 5n tck/2-5n tck), 5 ns linear ramps,
-* the first rising edge starting at 20 us, high from the start of a rising
-* edge to the start of the falling one (tck/2), made by XSPICE's square code
-* model. ngspice lands on the corners of its edges as XSPICE (temporary)
-* breakpoints, which do not cut the next step to a tenth as a source's
-* breakpoint does (a PULSE cost ~20 time points an edge, 80% of the run's;
-* with this source 13% fewer points, 11% fewer Newton iterations, 12 to 15%
-* less CPU, the same codes, V(INT) at the strobes within 0.2 mV but in frame 8,
-* 1.6 mV, where the sample fell on the comparator's kickback in one run and
-* not in the other; review finding F1). Its frequency comes from clk_f: ~0
-* until 20 us - tck/2, then 1/tck, so that its phase puts the first rising
-* edge at 20 us (edges checked within 1 ps of the PULSE's).
-Vclkf clk_f 0 pwl(0 0 {20u-tck/2} 0 {20u-tck/2+1p} 1)
+* CLK, 16 kHz: the edges of pulse(0 vdd tclk0 5n 5n tck/2-5n tck), 5 ns
+* linear ramps, the first rising edge starting at tclk0 = 40 us, high from
+* the start of a rising edge to the start of the falling one (tck/2), made
+* by XSPICE's square code model. ngspice lands on the corners of its edges
+* as XSPICE (temporary) breakpoints, which do not cut the next step to a
+* tenth as a source's breakpoint does (a PULSE cost ~20 time points an edge;
+* review finding F1).
+* Its frequency comes from clk_f: ~0 until tclk0 - tck/2, then 1/tck, so that
+* its phase puts the first rising edge at tclk0.
+Vclkf clk_f 0 pwl(0 0 {tclk0-tck/2} 0 {tclk0-tck/2+1p} 1)
 Aclk clk_f clk_s clk_osc
 .model clk_osc square(cntl_array=[0 1] freq_array=[1e-3 {1/tck}] out_low=0 out_high={vdd}
 + duty_cycle=0.5 rise_time=5n fall_time=5n)

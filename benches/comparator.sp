@@ -3,7 +3,7 @@ comparator: StrongARM fed by the two followers; sign at +-25 mV and far out, its
 * the strongarm compares their outputs. INT is driven through 1 kohm; the
 * target comes from 1.0 V through 10 kohm; STB comes from a kit buf_1 driven
 * by a pulse source with 5 ns edges through 1 kohm; CMP loads a kit buf_1.
-* Clock 64 kHz (P = 15.625 us); each case has two settle cycles, the strobe
+* Clock 16 kHz (P = 62.5 us, the channel's); each case has two settle cycles, the strobe
 * cycle and the decide cycle, and CMP is read at the end of the decide cycle.
 * Cases in turn, so that CMP must flip each time: +25 mV (1), -25 mV (0),
 * INT at 1.9 V (1), INT at 0.1 V (0). The step is 25 mV, over 6 sigma of the
@@ -18,7 +18,7 @@ comparator: StrongARM fed by the two followers; sign at +-25 mV and far out, its
 * long after the edge it stays above a tenth of its peak. VTGT here has its
 * 10 kohm source and its wire alone (no DI gate, whose ~10 pF in the channel
 * shunts it): the worst case for the target.
-* cmp_dyn_ua: the supply charge of one strobe spread over a 2.094 ms frame.
+* cmp_dyn_ua: the supply charge of one strobe spread over a 2.1875 ms frame.
 * reltol=1e-5: at ngspice's 1e-3 the decision moved by mV with the time step
 * (and even flipped at +-5 mV); at 1e-5 and 1e-6 it agrees within 10 uV.
 * The kit's standard cells come with signoff sim.
@@ -27,7 +27,7 @@ comparator: StrongARM fed by the two followers; sign at +-25 mV and far out, its
 .include ../netlist/wireload.spice
 
 .param vdd=1.8
-.param P=15.625u
+.param P=62.5u
 .param vt=1.0
 * the four INT levels of the sign run; the bisection run uses the first two
 .param v1={vt+25m} v2={vt-25m} v3=1.9 v4=0.1
@@ -69,16 +69,16 @@ Xwl 0 INT VOS VOR VTGT VRST RSTB STB CMP 0 wl_front
 .control
 set num_threads=1
 * --- sign run: four cases
-tran 20n 250u
+tran 20n 1000u
 meas tran vh FIND v(VDD) AT=1u
-meas tran c1 FIND v(CMP) AT=62.3u
-meas tran c1s FIND v(CMP) AT=47.375u
-meas tran c2 FIND v(CMP) AT=124.8u
-meas tran c2s FIND v(CMP) AT=109.875u
-meas tran c3 FIND v(CMP) AT=187.3u
-meas tran c3s FIND v(CMP) AT=172.375u
-meas tran c4 FIND v(CMP) AT=249.8u
-meas tran c4s FIND v(CMP) AT=234.875u
+meas tran c1 FIND v(CMP) AT=249.8u
+meas tran c1s FIND v(CMP) AT=188u
+meas tran c2 FIND v(CMP) AT=499.8u
+meas tran c2s FIND v(CMP) AT=438u
+meas tran c3 FIND v(CMP) AT=749.8u
+meas tran c3s FIND v(CMP) AT=688u
+meas tran c4 FIND v(CMP) AT=999.8u
+meas tran c4s FIND v(CMP) AT=938u
 let half = vh/2
 let cmp_p25 = c1 gt half
 let cmp_m25 = c2 gt half
@@ -94,30 +94,30 @@ echo "cmp_m25 = $&cmp_m25"
 echo "cmp_high = $&cmp_high"
 echo "cmp_low = $&cmp_low"
 echo "hold_errors = $&hold_errors"
-* kick of the first strobe (STB rises at 2P = 31.25 us, falls at 3P)
-meas tran vt0 FIND v(VTGT) AT=31u
-meas tran vs0 FIND v(VOS) AT=31u
+* kick of the first strobe (STB rises at 2P = 125 us, falls at 3P)
+meas tran vt0 FIND v(VTGT) AT=124.75u
+meas tran vs0 FIND v(VOS) AT=124.75u
 let dvt = v(VTGT) - vt0
 let dvs = v(VOS) - vs0
 let adt = abs(dvt)
 let ads = abs(dvs)
-meas tran kvt MAX adt FROM=31.25u TO=46.8u
-meas tran kvs MAX ads FROM=31.25u TO=46.8u
-meas tran kvtf MAX adt FROM=46.875u TO=62u
-meas tran kvsf MAX ads FROM=46.875u TO=62u
+meas tran kvt MAX adt FROM=125u TO=187.4u
+meas tran kvs MAX ads FROM=125u TO=187.4u
+meas tran kvtf MAX adt FROM=187.5u TO=249.5u
+meas tran kvsf MAX ads FROM=187.5u TO=249.5u
 let kick_vtgt_mv = 1000*kvt
 let kick_vos_mv = 1000*kvs
 let kick_vtgt_fall_mv = 1000*kvtf
 let kick_vos_fall_mv = 1000*kvsf
 let tht = kvt/10
 let ths = kvs/10
-meas tran tkt WHEN adt=tht FALL=LAST FROM=31.25u TO=46.8u
-meas tran tks WHEN ads=ths FALL=LAST FROM=31.25u TO=46.8u
+meas tran tkt WHEN adt=tht FALL=LAST FROM=125u TO=187.4u
+meas tran tks WHEN ads=ths FALL=LAST FROM=125u TO=187.4u
 let thtf = kvtf/10
-meas tran tktf WHEN adt=thtf FALL=LAST FROM=46.875u TO=62u
-let kick_vtgt_fall_ns = 1e9*(tktf - 46.875u)
-let kick_vtgt_ns = 1e9*(tkt - 31.25u)
-let kick_vos_ns = 1e9*(tks - 31.25u)
+meas tran tktf WHEN adt=thtf FALL=LAST FROM=187.5u TO=249.5u
+let kick_vtgt_fall_ns = 1e9*(tktf - 187.5u)
+let kick_vtgt_ns = 1e9*(tkt - 125u)
+let kick_vos_ns = 1e9*(tks - 125u)
 echo "kick_vtgt_mv = $&kick_vtgt_mv"
 echo "kick_vtgt_ns = $&kick_vtgt_ns"
 echo "kick_vtgt_fall_mv = $&kick_vtgt_fall_mv"
@@ -127,11 +127,11 @@ echo "kick_vos_ns = $&kick_vos_ns"
 echo "kick_vos_fall_mv = $&kick_vos_fall_mv"
 * dynamic supply charge of the second strobe (strobe and decide cycles, the
 * STB buffer and the CMP load included) over the quiet current before it,
-* spread over one 134-cycle frame (2.094 ms); the second, since before the
+* spread over one 35-cycle frame (2.1875 ms); the second, since before the
 * first strobe the SR latch may sit at its metastable operating point
-meas tran iq AVG i(Vdd) FROM=70u TO=90u
-meas tran qs INTEG i(Vdd) FROM=92u TO=124u
-let cmp_dyn_ua = -1e6*(qs - iq*32u)/2.09375m
+meas tran iq AVG i(Vdd) FROM=280u TO=360u
+meas tran qs INTEG i(Vdd) FROM=373u TO=499u
+let cmp_dyn_ua = -1e6*(qs - iq*126u)/2.1875m
 let follow_ua = -1e6*iq
 echo "cmp_dyn_ua = $&cmp_dyn_ua"
 echo "follow_ua = $&follow_ua"
@@ -149,8 +149,8 @@ while $kk < 14
   alterparam v1 = 0.95
   alterparam v2 = $v2s
   reset
-  tran 20n 125u
-  meas tran cb FIND v(CMP) AT=124.8u
+  tran 20n 500u
+  meas tran cb FIND v(CMP) AT=499.8u
   let up = cb gt $thr
   if up
     set hi = $midv

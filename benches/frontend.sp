@@ -52,8 +52,9 @@ Isk INT 0 {ped_na*1n+1n}
 * pin for run 4
 Vpin pin_s 0 0.05
 Rpin pin_s INT {rpin}
-* strobe: one 15.625 us strobe at 5 us through a kit buffer, so that the SR
-* latch leaves the metastable operating point that ngspice may start it at
+* strobe: one 15.62 us pulse at 5 us through a kit buffer (a kick, not the
+* frame's 62.5 us strobe cycle), so that the SR latch leaves the metastable
+* operating point that ngspice may start it at
 Vstb stb_s 0 PULSE(0 {vdd} 5u 5n 5n 15.62u 1)
 Rstb stb_s stbi 1k
 Xsbuf stbi 0 0 VDD VDD STB sky130_fd_sc_hd__buf_1

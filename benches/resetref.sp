@@ -1,5 +1,5 @@
 resetref: the reset reference recovering the 2 pF node in three short frames
-* Frames of 250 us (the channel's are 2.09 ms; only the reset's 62.5 us and
+* Frames of 250 us (the channel's are 2.19 ms; only the reset's 62.5 us and
 * the idle level before it matter here). A kit inverter drives the reset
 * switch's gate RSTB low for 62.5 us at the start of each frame; before the
 * three resets the 2 pF node INT is held at 0 V, at 1.95 V and at 0 V again

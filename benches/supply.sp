@@ -24,7 +24,7 @@ Xch DET VTGT IREF CLK RST_N TRIM CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 CODE7
 .control
 set num_threads=1
 save v(xch.rstb) i(vdd)
-tran 10u 4.5m
+tran 10u 4.7m
 * The run's cost in the log: CPU time, Newton iterations and time points.
 rusage time traniter tranpoints accept rejected
 * Frames start where RSTB falls (the reset switch closes); RSTB is low from

@@ -4,8 +4,8 @@
 # propagated and the port budgets count from the registers' mean clock arrival.
 source /opt/signoff/sdc.tcl
 
-# The frame clock: 64 kHz.
-set period_ns 15625.0
+# The frame clock: 16 kHz.
+set period_ns 62500.0
 create_clock -name clk -period $period_ns [get_ports clk]
 if {[info exists ::clock_tree_built] && $::clock_tree_built} {
     set_propagated_clock [get_clocks clk]
@@ -24,8 +24,8 @@ set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [all_inputs]
 set_load 0.01 [all_outputs]
 
 set outside [at_mean_arrival clk]
-# CMP: the comparator's SR latch takes its decision at the strobe (cycle 132)
-# and holds it; the SAR reads it at the end of the decide cycle (133). Timed
+# CMP: the comparator's SR latch takes its decision at the strobe (cycle 33)
+# and holds it; the SAR reads it at the end of the decide cycle (34). Timed
 # against the clock with a fifth of the period as its budget.
 set_input_delay {*}$outside -max [expr {0.2 * $period_ns}] [get_ports cmp]
 set_input_delay {*}$outside -min 0.0 [get_ports cmp]

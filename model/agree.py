@@ -14,7 +14,7 @@ blocks) and SIGNOFF_CORNER set.
    the 0.6-1.4 V window: one step moves the end by 40-56 mV over the
    corners, less than 62.5 pA x T / C since the DI's output conductance
    (~0.23 nA/V at tt) takes part of it back as the node moves.
-3. The frames on transistors: benches/agree.sp, eight frames of 134 cycles in
+3. The frames on transistors: benches/agree.sp, eight frames of 35 cycles in
    one transient, the code stepped at each frame's reset through the kit
    cells, V(INT) read 2.000 ms after the reset switch opens.
 4. The model's end voltage for each frame under the frame's own conditions:
@@ -28,7 +28,7 @@ blocks) and SIGNOFF_CORNER set.
 Prints, as `name = value`: max_diff_mv (the largest |V_end transistor -
 V_end model| over the frames; the residuals V_end - 1.0 V differ by the same),
 worst_code, max_diff_own_mv (for information: the model alone, as bench
-mc_trim uses it, with the block deck's own V_rst and 128 cycles), code_trim,
+mc_trim uses it, with the block deck's own V_rst and 32 cycles), code_trim,
 and for each frame n: frameN_code, frameN_tr_v,
 frameN_model_v, frameN_diff_mv; the CPU time of each deck. Exits non-zero
 when ngspice fails, a figure is missing or garbled, a frame ends outside the
@@ -56,8 +56,8 @@ PED_NA = 50.0
 HALF = 1                    # the run frame's half-LSB state, in every frame
 CODES_BELOW, CODES_ABOVE = 4, 3
 WINDOW = (0.6, 1.4)         # the integrating node's working window (V)
-TCK = 15.625e-6             # the 64 kHz clock
-FRAME_CYCLES, RESET_CYCLES, INTEG_CYCLES, STROBE_CYCLE = 134, 4, 128, 132
+TCK = 62.5e-6               # the 16 kHz clock
+FRAME_CYCLES, RESET_CYCLES, INTEG_CYCLES, STROBE_CYCLE = 35, 1, 32, 33
 EDGE = 5e-9                 # the sources' edges
 TIME_SLACK = 1e-6           # a frame's opening and reading within 1 us of the schedule
 VRST_RANGE = (1.2, 1.6)     # a plausible reset level (1.40 V nominal)
@@ -278,7 +278,7 @@ def main():
         v_model = [model_v_end(b, f) for f in frames]
         diffs, worst, max_diff = compare([f.vend for f in frames], v_model)
         # for information: the model alone, as bench mc_trim uses it (the
-        # block deck's own V_rst, 128 cycles), against the same frames
+        # block deck's own V_rst, 32 cycles), against the same frames
         v_own = [v_end_of(f.code, f.half) for f in frames]
         _d, _i, max_diff_own = compare([f.vend for f in frames], v_own)
     except ModelError as e:

@@ -2,7 +2,7 @@
 successive-approximation search of rtl/skim_ctrl.sv, and the error after trim.
 
 Over one frame the node INT starts at V_rst when the reset switch opens and
-integrates for T = 128 clock cycles (2.000 ms) until the strobe:
+integrates for T = 32 clock cycles (2.000 ms) until the strobe:
 
     C(V) dV/dt = I_det(V) - I_skim(code, half, V) - I_int(V),   V(0) = V_rst
 
@@ -24,7 +24,7 @@ trim is |V_end(code, half on) - V_target|.
 import numpy as np
 from scipy.integrate import solve_ivp
 
-T_FRAME = 128 * 15.625e-6  # integration time: 128 cycles of the 64 kHz clock, 2.000 ms
+T_FRAME = 32 * 62.5e-6     # integration time: 32 cycles of the 16 kHz clock, 2.000 ms
 V_TARGET = 1.0             # the bench's target on VTGT
 N_BITS = 8
 

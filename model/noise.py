@@ -69,7 +69,7 @@ import numpy as np
 
 Q = 1.602176634e-19
 K_B = 1.380649e-23
-T_INT = 128 * 15.625e-6      # 2.000 ms
+T_INT = 32 * 62.5e-6         # 2.000 ms: 32 cycles of the 16 kHz clock
 F_LOW = 0.01                 # Hz
 N_GRID = 40000               # log grid points for the window integral
 MEAN_ABOVE = 20.0            # x T: squared sinc replaced by its period mean above

@@ -1,7 +1,7 @@
 * strongarm: dynamic comparator between the two followers, PMOS input.
 * STB low (reset): the tail is off and four NMOS switches hold both latch
 * outputs (OS, OR) and both pair drains (XS, XR) at VSS. STB high (one
-* 15.625 us cycle): the clocked tail feeds the pair; the side whose gate is
+* 62.5 us cycle): the clocked tail feeds the pair; the side whose gate is
 * lower conducts more and its output wins high: OR high when VOS > VOR.
 * The outputs reset low, so CMP comes from a NOR SR latch (a NAND latch
 * would read 1 in every reset, review R1): OR high sets CMP = 1, OS high

@@ -1,28 +1,13 @@
 // skim_ctrl: frame sequencer and successive-approximation trim search of the
-// skimming readout channel.
-//
-// Frame (architecture, section "Frame, trim and modes"): 134 cycles of the
-// 64 kHz clock: reset 4 (the frame's code is applied at the frame's start and
-// settles here), integrate 128 (2.000 ms), strobe 1, decide 1. The SAR takes
-// CMP at the clock edge that ends the decide cycle, long after the strobe has
-// fallen and the comparator's SR latch holds its decision.
-//
-// Modes. After RST_N the channel runs frames at code 128 with the half-LSB
-// leg on. A rising edge of TRIM (synchronised, latched until the next frame
-// boundary, and cleared DONE at once) starts eight search frames at the next
-// boundary, MSB first, with the half-LSB leg off; a trial bit is kept when
-// CMP = 1 (INT ended above the target: too little skim). TRIM edges during a
-// search are ignored, and a new search needs TRIM low and a new rising edge,
-// so a user who holds TRIM until DONE gets one search and a re-trim raised
-// and dropped within a frame is never lost. DONE rises at the boundary after
-// the eighth frame, when the kept code is applied with the half-LSB leg on:
-// the run-mode end voltage then lies within half a step of the target.
-//
-// RST_N asserts at once and releases on a clock edge (two-stage release).
+// skimming readout channel. A frame is 35 cycles of the 16 kHz clock (reset 1,
+// integrate 32 = 2.000 ms, strobe 1, decide 1); a rising TRIM edge starts
+// eight search frames, MSB first, with the half-LSB leg off, and DONE rises
+// with the kept code and the half-LSB leg on. The datasheet's section
+// "Timing" sets out the frame, TRIM's handling and RST_N.
 `timescale 1ns / 1ps
 
 module skim_ctrl (
-    input  logic        clk,      // 64 kHz frame clock
+    input  logic        clk,      // 16 kHz frame clock (62.5 us)
     input  logic        rst_n,    // asynchronous assert, clocked release
     input  logic        trim,     // level from the pad; its rising edge asks for a search
     input  logic        cmp,      // comparator: 1 when V(INT) > VTGT at the strobe
@@ -34,11 +19,11 @@ module skim_ctrl (
     output logic [7:0]  code,     // the code applied to the array
     output logic        done      // 1 from the end of a search until the next TRIM edge
 );
-    localparam int RESET_CYCLES = 4;
-    localparam int INTEG_CYCLES = 128;
+    localparam int RESET_CYCLES = 1;   // 62.5 us: the code settles, INT reaches VRST
+    localparam int INTEG_CYCLES = 32;  // 2.000 ms
     localparam int FRAME_CYCLES = RESET_CYCLES + INTEG_CYCLES + 2;  // + strobe + decide
-    localparam int STROBE_CYCLE = RESET_CYCLES + INTEG_CYCLES;      // 132
-    localparam int DECIDE_CYCLE = STROBE_CYCLE + 1;                 // 133
+    localparam int STROBE_CYCLE = RESET_CYCLES + INTEG_CYCLES;      // 33
+    localparam int DECIDE_CYCLE = STROBE_CYCLE + 1;                 // 34
 
     // Reset release synchroniser: asserts with rst_n, releases two edges later.
     logic [1:0] rst_sync;

@@ -29,11 +29,11 @@ BENCHES = {
     "logic_bench": "benches/logic/tb_logic.sv",
     "logic_reset": "benches/logic/tb_reset.sv",
 }
-TIMEOUT_S = 300  # the bench takes about 13 CPU-seconds, the reset test under 1
+TIMEOUT_S = 300  # the bench takes about 5 CPU-seconds, the reset test under 1
 
 BENCH_LINE = re.compile(r"logic_bench: checks = (\d+), failures = (\d+), searches = (\d+)")
 RESET_LINE = re.compile(r"logic_reset: checks = (\d+), unknown_outputs = (\d+), x_at_start = (\d+)")
-SEARCHES_MIN = 100  # the bench runs 171 searches; fewer means it stopped early
+SEARCHES_MIN = 100  # the bench runs 235 searches; fewer means it stopped early
 
 
 class LogicError(RuntimeError):

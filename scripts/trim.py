@@ -4,9 +4,10 @@
     python3 scripts/trim.py --ped 50 [--corner tt]
 
 It refuses a malformed or missing pedestal before any simulation, runs the
-channel bench (benches/channel.sp) through `signoff sim` at one corner, and
-prints each frame's code, V(INT) at the strobe and the comparator's decision,
-then the final code and the error against the 1.0 V target. A pedestal
+channel bench (benches/channel.sp) through `signoff sim` at one corner, prints
+each frame's code, V(INT) at the strobe and the comparator's decision as the
+run reaches it (with the time since the start), then the table of every frame,
+the final code and the error against the 1.0 V target. A pedestal
 outside the trim range ends at code 0 or 255 with DONE, and the report says
 so. signoff's own verdict on the rows is `signoff run`, not this script.
 """
@@ -14,8 +15,11 @@ so. signoff's own verdict on the rows is `signoff run`, not this script.
 import argparse
 import math
 import re
+import shutil
 import subprocess
 import sys
+import tempfile
+import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -28,6 +32,7 @@ PED_MIN_NA, PED_MAX_NA = 10.0, 200.0
 TRIM_LOW_NA, TRIM_HIGH_NA = 42.0, 57.97
 
 FRAME = re.compile(r"^frame(\d+): code (\S+) vint (\S+) cmp (\S+) t (\S+)\s*$")
+PROGRESS = re.compile(r"^progress frame (\d+) code (\S+) vint (\S+) cmp (\S+) t (\S+)\s*$")
 FIGURE = re.compile(r"^(code_final|vint_end_v|error_mv|vdet_v|vsd_max_v|t_done)\s*=\s*(\S+)")
 
 
@@ -109,12 +114,54 @@ def report(frames, figures, ped_na, corner):
     return lines
 
 
-def run_log(corner):
-    """The run.log that `signoff sim` left for the channel bench at this corner."""
-    logs = sorted((ROOT / "build/signoff").glob(f"*.sim.channel/spec/channel/{corner}*/run.log"), key=lambda p: p.stat().st_mtime)
+def run_log(out):
+    """The run.log of the channel bench under `signoff sim --out OUT`."""
+    logs = sorted(Path(out).glob("spec/channel/*/run.log"), key=lambda p: p.stat().st_mtime)
     if not logs:
-        raise ReportError(f"signoff sim left no run.log for the channel at {corner}")
+        raise ReportError(f"signoff sim left no run.log for the channel under {out}")
     return logs[-1]
+
+
+def progress_line(line, elapsed_s):
+    """One frame as the run reaches it, from the bench's progress line; None
+    for any other line. A garbled progress line is said, not dropped."""
+    match = PROGRESS.match(line.strip())
+    if not match:
+        return None if not line.startswith("progress") else f"[{clock(elapsed_s)}] unreadable progress line: {line.strip()!r}"
+    n, code, vint, cmp, t = match.groups()
+    try:
+        return (f"[{clock(elapsed_s)}] frame {int(n):>2}  code {int(float(code)):>3}  "
+                f"V(INT) {float(vint):.4f} V  CMP {cmp}  (at {float(t) * 1e3:.3f} ms simulated)")
+    except ValueError:
+        return f"[{clock(elapsed_s)}] unreadable progress line: {line.strip()!r}"
+
+
+def clock(seconds):
+    minutes, seconds = divmod(int(seconds), 60)
+    return f"{minutes:2d}m{seconds:02d}s"
+
+
+def follow(process, out, start, poll_s=2.0):
+    """Print each progress line of the channel's run.log while signoff sim runs."""
+    offset, shown = 0, 0
+    while True:
+        finished = process.poll() is not None
+        logs = list(Path(out).glob("spec/channel/*/run.log"))
+        if logs:
+            with open(logs[0], errors="replace") as f:
+                f.seek(offset)
+                chunk = f.read()
+            # keep a line cut at the file's end for the next read
+            whole = chunk[:chunk.rfind("\n") + 1]
+            offset += len(whole.encode(errors="replace"))
+            for line in whole.splitlines():
+                text = progress_line(line, time.monotonic() - start)
+                if text:
+                    print(text, flush=True)
+                    shown += 1
+        if finished:
+            return shown
+        time.sleep(poll_s)
 
 
 def main(argv=None):
@@ -127,18 +174,31 @@ def main(argv=None):
     except ValueError as error:
         print(f"trim: {error}", file=sys.stderr)
         return 2
-    command = ["signoff", "sim", CONFIG, "channel", "--corner", args.corner, "--at", f"ped_na={ped_na:g}"]
+    out = ROOT / "build" / "trim" / args.corner
+    shutil.rmtree(out, ignore_errors=True)  # no earlier run's log to read as this one's
+    command = ["signoff", "sim", CONFIG, "channel", "--corner", args.corner, "--at", f"ped_na={ped_na:g}",
+               "--out", str(out.relative_to(ROOT))]
     print("running:", " ".join(command), flush=True)
-    done = subprocess.run(command, cwd=ROOT, text=True, capture_output=True)
-    sys.stdout.write(done.stdout)
+    print("each frame as the run reaches it (about 5 CPU-minutes in all at tt):", flush=True)
+    start = time.monotonic()
+    # signoff sim's own output into files, read once it ends (a pipe left
+    # unread while following the log could fill and stall it)
+    with tempfile.TemporaryFile("w+") as out_f, tempfile.TemporaryFile("w+") as err_f:
+        process = subprocess.Popen(command, cwd=ROOT, text=True, stdout=out_f, stderr=err_f)
+        shown = follow(process, out, start)
+        out_f.seek(0)
+        err_f.seek(0)
+        stdout, stderr = out_f.read(), err_f.read()
+    print(f"[{clock(time.monotonic() - start)}] the run ended ({shown} frames shown as it went)", flush=True)
+    sys.stdout.write(stdout)
     # signoff sim also exits 1 when the run is whole but misses a row (a
     # pedestal outside the trim range does): the report is made whenever the
     # bench's log holds every frame and figure, and only then.
     try:
-        frames, figures = parse_log(run_log(args.corner).read_text(errors="replace"))
+        frames, figures = parse_log(run_log(out).read_text(errors="replace"))
     except ReportError as error:
-        sys.stderr.write(done.stderr)
-        print(f"trim: no report: {error} (signoff sim exit {done.returncode})", file=sys.stderr)
+        sys.stderr.write(stderr)
+        print(f"trim: no report: {error} (signoff sim exit {process.returncode})", file=sys.stderr)
         return 1
     print("\n".join(report(frames, figures, ped_na, args.corner)))
     return 0

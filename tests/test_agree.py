@@ -98,7 +98,7 @@ def _pwl(sources, node):
 
 def test_code_sources_step_at_each_frames_start():
     src = agree.code_sources([(143, 1), (144, 1), (144, 0)])
-    tf = 134 * 15.625e-6
+    tf = 35 * 62.5e-6
     # therm8 rises at the second frame's start, 5 ns edge
     assert _pwl(src, "therm8_s") == [(0.0, "0"), (pytest.approx(tf), "0"),
                                      (pytest.approx(tf + 5e-9), "{vdd}")]
@@ -150,7 +150,7 @@ def test_read_frames_known_answer():
     assert frames[3].vrst == pytest.approx(VRST_RUN)
     assert frames[2].t_int == pytest.approx(T_KA, abs=1e-12)
     assert frames[0].topen == pytest.approx(62.5034e-6, abs=1e-12)
-    assert frames[7].topen == pytest.approx(7 * 134 * 15.625e-6 + 62.5034e-6, abs=1e-12)
+    assert frames[7].topen == pytest.approx(7 * 35 * 62.5e-6 + 62.5034e-6, abs=1e-12)
 
 
 def _replace_field(log, frame, field, value):

@@ -1,6 +1,7 @@
 """The main job's own parts: the pedestal it accepts and the report it reads."""
 
 import math
+from pathlib import Path
 
 import pytest
 
@@ -79,28 +80,66 @@ def test_pedestal_refuses_what_is_no_pedestal(text):
 def test_main_refuses_before_any_simulation(argv, monkeypatch, capsys):
     def no_run(*args, **kwargs):
         raise AssertionError("a simulation started")
-    monkeypatch.setattr(trim.subprocess, "run", no_run)
+    monkeypatch.setattr(trim.subprocess, "Popen", no_run)
     assert trim.main(argv) == 2
     assert "trim:" in capsys.readouterr().err
 
 
+def progress(frames=FRAMES):
+    return "".join(f"progress frame {n} code {c} vint {v} cmp {int(p)} t {n * 2.1875e-3:.6e}\n" for n, c, v, p in frames)
+
+
+def fake_signoff(log_text, code, stdout="", stderr=""):
+    """A stand-in for `signoff sim`: writes the channel's run.log under --out and ends with code."""
+    class Run:
+        def __init__(self, command, cwd, text, stdout_f, stderr_f):
+            out = Path(cwd) / command[command.index("--out") + 1]
+            folder = out / "spec/channel/tt_ped_na_70.0"
+            folder.mkdir(parents=True)
+            (folder / "run.log").write_text(log_text)
+            stdout_f.write(stdout)
+            stderr_f.write(stderr)
+            self.returncode = code
+
+        def poll(self):
+            return self.returncode
+    return lambda command, cwd, text, stdout, stderr: Run(command, cwd, text, stdout, stderr)
+
+
 def test_main_reports_a_whole_run_that_missed_a_row(tmp_path, monkeypatch, capsys):
     """signoff sim exits 1 when a pedestal outside the range misses the row; the report still stands."""
-    folder = tmp_path / "build/signoff/channel.sim.channel/spec/channel/tt_ped_na_70.0"
-    folder.mkdir(parents=True)
-    (folder / "run.log").write_text(log(figures=("t_done = 0.019", "code_final = 255", "vint_end_v = 1.9", "error_mv = 900")))
+    text = progress() + log(figures=("t_done = 0.019", "code_final = 255", "vint_end_v = 1.9", "error_mv = 900"))
     monkeypatch.setattr(trim, "ROOT", tmp_path)
-    monkeypatch.setattr(trim.subprocess, "run", lambda *a, **k: trim.subprocess.CompletedProcess(a, 1, "row missed\n", ""))
+    monkeypatch.setattr(trim.subprocess, "Popen", fake_signoff(text, 1, stdout="row missed\n"))
     assert trim.main(["--ped", "70"]) == 0
     out = capsys.readouterr().out
-    assert "ended at code 255" in out and "outside" in out
+    assert "ended at code 255" in out and "outside" in out and "row missed" in out
+    # each frame as the run reached it, before the table
+    assert "frame  3  code 192  V(INT) 0.0500 V  CMP 0" in out
+    assert out.index("frame 10  code 134") < out.index("final code 255")
+    assert "(10 frames shown as it went)" in out
+
+
+def test_main_clears_an_earlier_runs_log(tmp_path, monkeypatch, capsys):
+    stale = tmp_path / "build/trim/tt/spec/channel/tt_ped_na_70.0"
+    stale.mkdir(parents=True)
+    (stale / "run.log").write_text(progress() + log())
+    monkeypatch.setattr(trim, "ROOT", tmp_path)
+    monkeypatch.setattr(trim.subprocess, "Popen", fake_signoff(log(frames=FRAMES[:4]), 1, stderr="ngspice: error\n"))
+    assert trim.main(["--ped", "70"]) == 1
+    assert "no report" in capsys.readouterr().err
 
 
 def test_main_fails_without_a_whole_log(tmp_path, monkeypatch, capsys):
-    folder = tmp_path / "build/signoff/channel.sim.channel/spec/channel/tt_ped_na_50.0"
-    folder.mkdir(parents=True)
-    (folder / "run.log").write_text(log(frames=FRAMES[:4]))
     monkeypatch.setattr(trim, "ROOT", tmp_path)
-    monkeypatch.setattr(trim.subprocess, "run", lambda *a, **k: trim.subprocess.CompletedProcess(a, 1, "", "ngspice: error\n"))
+    monkeypatch.setattr(trim.subprocess, "Popen", fake_signoff(log(frames=FRAMES[:4]), 1, stderr="ngspice: error\n"))
     assert trim.main(["--ped", "50"]) == 1
     assert "no report" in capsys.readouterr().err
+
+
+def test_progress_lines_read_and_garbled_ones_said():
+    assert trim.progress_line("progress frame 4 code 160 vint 0.252324 cmp 0 t 0.00885251", 83) == \
+        "[ 1m23s] frame  4  code 160  V(INT) 0.2523 V  CMP 0  (at 8.853 ms simulated)"
+    assert "unreadable" in trim.progress_line("progress frame 4 code  vint 0.25 cmp  t 0.0088", 5)
+    assert "unreadable" in trim.progress_line("progress frame 4 code x vint 0.25 cmp 0 t 0.0088", 5)
+    assert trim.progress_line("frame4: code 160 vint 0.25 cmp 0 t 0.0088", 5) is None

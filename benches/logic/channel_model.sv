@@ -11,14 +11,14 @@
 // code. The node INT is held at V_rst while the reset switch is closed and
 // otherwise integrates, one step for each clock cycle:
 //     C dV/dt = I_det - I_skim,   V_end = V_rst - (I_skim - I_det) T / C
-// with T = 128 cycles of 15.625 us = 2.000 ms and C = 2 pF. The comparator
+// with T = 32 cycles of 62.5 us = 2.000 ms and C = 2 pF. The comparator
 // takes V(INT) at the strobe's rising edge and keeps its decision until the
 // next strobe (the SR latch): CMP = 1 when V(INT) > V_tgt + offset (offset
 // referred to INT, of either sign). Before the first strobe the latch holds
 // no decision, so CMP is unknown (X).
 //
-// Units: mV and pA. One cycle moves the node by I x 15.625 us / 2 pF =
-// I / 128 mV per pA, so with currents in multiples of 1/64 pA every step and
+// Units: mV and pA. One cycle moves the node by I x 62.5 us / 2 pF =
+// I / 32 mV per pA, so with currents in multiples of 1/64 pA every step and
 // every end voltage is exact in binary floating point, and a pedestal set to
 // land exactly on a comparator threshold does so in the sum and in the closed
 // form alike.
@@ -33,9 +33,10 @@ module channel_model (
     input  logic        half,
     output logic        cmp
 );
-    localparam real T_CYCLE_US   = 15.625;   // 64 kHz clock
+    localparam real T_CYCLE_US   = 62.5;     // 16 kHz clock
+    localparam int  INTEG_CYCLES = 32;       // 2.000 ms of integration a frame
     localparam real C_INT_PF     = 2.0;      // the MIM integrator
-    localparam real DV_PER_PA    = T_CYCLE_US / C_INT_PF / 1000.0;  // mV per pA per cycle: exactly 1/128
+    localparam real DV_PER_PA    = T_CYCLE_US / C_INT_PF / 1000.0;  // mV per pA per cycle: exactly 1/32
     localparam real V_RST_MV     = 1400.0;   // reset level (reset_ref)
     localparam real V_TGT_MV     = 1000.0;   // the target on VTGT
     localparam real I_FIXED_PA   = 42000.0;  // the fixed leg
@@ -71,7 +72,7 @@ module channel_model (
     // use it; the node above integrates cycle by cycle).
     function automatic real v_end_mv(input int code, input int half_on, input real i_det);
         return V_RST_MV - (I_FIXED_PA + code * I_LSB_PA + half_on * I_HALF_PA - i_det)
-                          * DV_PER_PA * 128.0;
+                          * DV_PER_PA * INTEG_CYCLES;
     endfunction
 
     function automatic real threshold_mv();

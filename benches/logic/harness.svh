@@ -1,5 +1,5 @@
 // harness: the logic under test and the behavioural channel around it, and
-// the 64 kHz clock, shared by the logic bench and the reset test. The
+// the 16 kHz clock, shared by the logic bench and the reset test. The
 // including module declares clk, rst_n, trim and TCK (ns).
 logic rst_int, strobe, half, done, cmp;
 logic [14:0] therm;

@@ -12,16 +12,16 @@
 //    threshold exactly between two codes;
 //  - inside the range, the run frame's end voltage within half a step
 //    (31.25 mV) of the threshold;
-//  - the frame timing, every frame: 134 cycles, reset 4, the strobe once in
-//    cycle 132 after 128 cycles of integration, then the decide cycle;
+//  - the frame timing, every frame: 35 cycles, reset 1, the strobe once in
+//    cycle 33 after 32 cycles of integration, then the decide cycle;
 //  - the array's controls move only while the reset switch is closed;
 //  - the half-LSB leg off in each of the 8 search frames and on in run
 //    frames, DONE low in a search and high after it, the MSB-first trials;
 //  - therm[14:0] (therm[i] = code[7:4] > i) and b = code[3:0], every cycle;
 //  - TRIM held until DONE and beyond gives one search, not two; a re-trim
-//    raised and dropped within a frame, at any cycle of it and 1 to 3 cycles
-//    wide, is not lost and clears DONE at once; TRIM pulses during a search
-//    are ignored;
+//    raised and dropped within a frame, at every cycle of it and 1 to 3
+//    cycles wide, is not lost and clears DONE at once; TRIM pulses during a
+//    search are ignored;
 //  - RST_N asserted mid-search (in a reset phase, mid-integration, at the
 //    strobe, in the decide cycle): everything at its reset state at once and
 //    until release; frames resume at code 128; a TRIM held through reset asks
@@ -32,11 +32,11 @@
 `timescale 1ns / 1ps
 
 module tb_logic;
-    localparam real TCK      = 15625.0;  // ns, 64 kHz
-    localparam int  FRAME    = 134;
-    localparam int  RESET    = 4;
-    localparam int  INTEG    = 128;
-    localparam int  STROBE_AT = RESET + INTEG;  // 132
+    localparam real TCK      = 62500.0;  // ns, 16 kHz
+    localparam int  FRAME    = 35;
+    localparam int  RESET    = 1;
+    localparam int  INTEG    = 32;
+    localparam int  STROBE_AT = RESET + INTEG;  // 33
     localparam real STEP_MV  = 62.5;            // one code: 62.5 pA x 2 ms / 2 pF
     localparam real HALF_MV  = 31.25;
     localparam int  MAXF     = 8192;            // frames recorded
@@ -242,10 +242,10 @@ module tb_logic;
             to_frame(f_edge + 2);
             s = (rec_half[f_edge + 1] === 1'b0) ? f_edge + 1 : f_edge + 2;
             to_frame(s + 2);
-            to_cycle(60);
+            to_cycle(15);
             trim = 1'b1; repeat (5) tick(); trim = 1'b0;
             to_frame(s + 4);
-            to_cycle(131);
+            to_cycle(STROBE_AT - 1);
             trim = 1'b1; repeat (4) tick(); trim = 1'b0;
         end
         judge_search(f_edge, ped, off, tail, s);
@@ -266,13 +266,17 @@ module tb_logic;
         int f_edge, s, f0;
         to_frame_start();
         ch.i_det_pa = ped; ch.offset_mv = off;
-        to_cycle(20);
+        to_cycle(5);
         f_edge = frame_no;
         trim = 1'b1; repeat (6) tick(); trim = 1'b0;
-        to_frame(f_edge + 2);
+        to_frame(f_edge + 1);
+        if (rec_half[f_edge + 1] !== 1'b0) to_frame(f_edge + 2);
         s = (rec_half[f_edge + 1] === 1'b0) ? f_edge + 1 : f_edge + 2;
+        // To cycle `at` of search frame k; this frame's cycle 0 counts when k = 1.
         to_frame(s + k - 1);
-        to_cycle(at);
+        while (cyc != at) tick();
+        check(frame_no == s + k - 1 && rec_half[frame_no] === 1'b0,
+              $sformatf("bench: RST_N asserts in search frame %0d (frame %0d of the search)", k, frame_no - s + 1));
         if (trim_high) trim = 1'b1;
         #(dt);
         rst_n = 1'b0;
@@ -285,11 +289,16 @@ module tb_logic;
                   "held in reset while RST_N is low");
         end
         #(TCK / 3) rst_n = 1'b1;
-        repeat (3) begin
+        repeat (2) begin
             tick();
             check(rst_int === 1'b1 && strobe === 1'b0 && code === 8'd128 && half === 1'b1 && done === 1'b0,
-                  "the reset state holds through the release's synchroniser");
+                  "the reset state holds through the release's synchroniser (two edges)");
         end
+        // The next edge runs the frame on from its cycle 0, the reset state.
+        tick();
+        check(rst_int === 1'(RESET > 1) && strobe === 1'b0 && code === 8'd128 && half === 1'b1 && done === 1'b0,
+              $sformatf("after the synchroniser: cycle 1 of a frame at code 128, half-LSB on, DONE low (reset switch %b)",
+                        rst_int));
         // Frames resume in run mode at code 128; a TRIM held through reset is no request.
         f0 = frame_no;
         to_frame(f0 + 3);
@@ -297,7 +306,7 @@ module tb_logic;
             check(rec_code[f] === 8'd128 && rec_half[f] === 1'b1 && rec_done[f] === 1'b0,
                   $sformatf("after the release: run frames at code 128, half-LSB on, DONE low (frame code %0d)", rec_code[f]));
         trim = 1'b0;
-        search(ped, off, 40, 6);
+        search(ped, off, 10, 6);
     endtask
 
     // ---- the pedestals
@@ -318,7 +327,7 @@ module tb_logic;
         // Power-up: RST_N low, then released between clock edges.
         #(3.3 * TCK) rst_n = 1'b1;
         scene = "after reset";
-        repeat (3) tick();
+        repeat (2) tick();  // the release's synchroniser
         check(code === 8'd128 && half === 1'b1 && done === 1'b0 && rst_int === 1'b1,
               "after reset: code 128, half-LSB on, DONE low, reset switch closed");
         to_frame_start();
@@ -330,8 +339,8 @@ module tb_logic;
         foreach (offs[i]) begin
             off = offs[i];
             // beyond either end of the range
-            search(40000.0, off, 40, 6);
-            search(60000.0, off, 40, 6);
+            search(40000.0, off, 10, 6);
+            search(60000.0, off, 10, 6);
             // the ties and their neighbours at codes 0, 1, 127, 128, 254, 255
             for (int j = 0; j < 6; j++) begin
                 c = edge_codes[j];
@@ -339,57 +348,56 @@ module tb_logic;
                 ped = ped_at(c, 0.0, off);
                 exp = expected_code(ped, off);
                 check(exp == ((c == 0) ? 0 : c - 1), $sformatf("bench: a tie at code %0d expects %0d", c, exp));
-                search(ped, off, 40, 6);
+                search(ped, off, 10, 6);
                 // 1/64 pA above the tie: CMP = 1 at c
                 ped = ped + 1.0 / 64.0;
                 exp = expected_code(ped, off);
                 check(exp == c, $sformatf("bench: just above a tie at code %0d expects %0d", c, exp));
-                search(ped, off, 40, 6);
+                search(ped, off, 10, 6);
                 // the threshold midway between c and c + 1
                 ped = ped_at(c, 0.5, off);
                 exp = expected_code(ped, off);
                 check(exp == c, $sformatf("bench: midway above code %0d expects %0d", c, exp));
-                search(ped, off, 40, 6);
+                search(ped, off, 10, 6);
             end
         end
 
         // TRIM held until DONE and beyond: one search.
         scene = "TRIM held";
-        search(50000.0, 0.0, 40, 0, 3);
-        search(45000.0, -12.5, 70, 0, 3);
-        search(55000.0, 18.0, 131, 0, 3);
+        search(50000.0, 0.0, 10, 0, 3);
+        search(45000.0, -12.5, 17, 0, 3);
+        search(55000.0, 18.0, STROBE_AT - 1, 0, 3);
 
-        // Re-trims raised and dropped within a frame, at any cycle of it.
+        // Re-trims raised and dropped within a frame, at every cycle of it
+        // (the reset cycle, the integration, the strobe and the boundary's
+        // decide cycle), each width at each.
         scene = "re-trim";
         for (int w = 1; w <= 3; w++)
-            for (int j = 0; j < 12; j++) begin
-                at = (j < 6) ? j : (j < 8) ? 40 + 50 * (j - 6) : 126 + 2 * (j - 8);
+            for (at = 0; at < FRAME; at++) begin
                 ped = 44000.0 + urand(12000 * 64) / 64.0;
                 off = (urand(60 * 64) - 30 * 64) / 64.0;
                 search(ped, off, at, w);
             end
-        // the last cycles of a frame and the boundary itself
-        for (at = 129; at <= 133; at++) search(46000.0 + 700.0 * (at - 129), 3.0, at, 1);
 
         // TRIM pulses during a search are ignored.
         scene = "TRIM in a search";
-        search(48000.0, 5.0, 40, 6, 2, 1);
-        search(52500.0, -20.0, 100, 2, 2, 1);
-        search(41900.0, 0.0, 10, 3, 2, 1);
+        search(48000.0, 5.0, 10, 6, 2, 1);
+        search(52500.0, -20.0, 25, 2, 2, 1);
+        search(41900.0, 0.0, 2, 3, 2, 1);
 
         // RST_N mid-search.
         scene = "RST_N mid-search";
-        reset_mid_search(1, 2, 2000.0, 3, 0, 50000.0, 0.0);     // in search frame 1's reset phase
-        reset_mid_search(4, 70, TCK / 3, 2, 1, 47000.0, 9.0);    // mid-integration, TRIM held through it
-        reset_mid_search(6, 132, 100.0, 5, 0, 53000.0, -9.0);    // at the strobe
-        reset_mid_search(8, 133, 7000.0, 1, 1, 56000.0, 15.0);   // in the last decide cycle
+        reset_mid_search(1, 0, 2000.0, 3, 0, 50000.0, 0.0);             // in search frame 1's reset cycle
+        reset_mid_search(4, 17, TCK / 3, 2, 1, 47000.0, 9.0);           // mid-integration, TRIM held through it
+        reset_mid_search(6, STROBE_AT, 100.0, 5, 0, 53000.0, -9.0);     // at the strobe
+        reset_mid_search(8, STROBE_AT + 1, 7000.0, 1, 1, 56000.0, 15.0); // in the last decide cycle
 
         // Random pedestals over the trim range and past its ends, random offsets.
         scene = "random";
         for (int n = 0; n < 40; n++) begin
             ped = 41000.0 + urand(17600 * 64) / 64.0;
             off = (urand(60 * 64) - 30 * 64) / 64.0;
-            search(ped, off, 1 + urand(133), 1 + urand(3));
+            search(ped, off, 1 + urand(FRAME - 1), 1 + urand(3));
         end
 
         $display("logic_bench: checks = %0d, failures = %0d, searches = %0d", checks, failures, searches);

@@ -18,8 +18,8 @@
 `timescale 1ns / 1ps
 
 module tb_reset;
-    localparam real TCK   = 15625.0;
-    localparam int  FRAME = 134;
+    localparam real TCK   = 62500.0;  // ns, 16 kHz
+    localparam int  FRAME = 35;
 
     logic clk = 1'b0;
     logic rst_n, trim;  // no initial values: X
@@ -56,8 +56,8 @@ module tb_reset;
     always @(posedge clk) begin #1; sample("after a rising clock edge"); end
     always @(negedge clk) begin #1; sample("after a falling clock edge"); end
 
-    // RST_N released between clock edges, then 11.5 frames with a whole
-    // search in them (a TRIM pulse of 6 cycles after a frame and a half).
+    // RST_N released between clock edges, then a frame and a half, a TRIM
+    // pulse of 6 cycles and 10 frames with the whole search in them.
     task automatic release_and_search(input string label);
         phase = label;
         rst_n = 1'b1;

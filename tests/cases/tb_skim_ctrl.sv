@@ -7,8 +7,10 @@
 `timescale 1ns / 1ps
 
 module tb_skim_ctrl;
-    localparam real TCK = 15625.0;  // 64 kHz
-    localparam int  FRAME = 134;
+    localparam real TCK = 62500.0;  // ns, 16 kHz
+    localparam int  FRAME = 35;
+    localparam int  RESET = 1;
+    localparam int  STROBE_AT = 33;
 
     logic clk = 0, rst_n = 0, trim = 0;
     logic rst_int, strobe, half, done;
@@ -53,7 +55,7 @@ module tb_skim_ctrl;
         end
     end
 
-    // Frame timing: 4 reset cycles, strobe in cycle 132, 134 cycles a frame.
+    // Frame timing: 1 reset cycle, strobe in cycle 33, 35 cycles a frame.
     task automatic check_timing();
         int n_rst = 0, n_stb = 0, at_stb = -1;
         to_frame_start();
@@ -62,15 +64,16 @@ module tb_skim_ctrl;
             if (rst_int) n_rst++;
             if (strobe) begin n_stb++; at_stb = c; end
         end
-        check(n_rst == 4, $sformatf("reset lasts 4 cycles (saw %0d)", n_rst));
-        check(n_stb == 1 && at_stb == 132, $sformatf("one strobe, in cycle 132 (saw %0d at %0d)", n_stb, at_stb));
+        check(n_rst == RESET, $sformatf("reset lasts %0d cycle (saw %0d)", RESET, n_rst));
+        check(n_stb == 1 && at_stb == STROBE_AT,
+              $sformatf("one strobe, in cycle %0d (saw %0d at %0d)", STROBE_AT, n_stb, at_stb));
         @(negedge clk);
-        check(rst_int, "the next frame starts after 134 cycles");
+        check(rst_int, $sformatf("the next frame starts after %0d cycles", FRAME));
     endtask
 
     // A rising TRIM held for `cycles` clock cycles, raised mid-frame.
     task automatic pulse_trim(input int cycles);
-        repeat (40) @(negedge clk);
+        repeat (10) @(negedge clk);
         trim = 1;
         repeat (cycles) @(negedge clk);
         trim = 0;

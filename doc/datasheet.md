@@ -43,7 +43,7 @@ capacitors high); fast_hot (ff, 1.98 V, 70 C, resistors and capacitors low).
 | DET | analog in | 1.69-1.92 V in use | bolometer node; the bolometer returns to its bias rail |
 | VTGT | analog in | 1.0 V | the target and the DI's gate; drive through <= 10 kohm, quiet below 500 Hz; each strobe kicks it (below) |
 | IREF | analog in (current) | 50 nA into the pin | the skim's reference; the pin sits at 0.34-0.61 V (D) |
-| CLK | digital in | 0 / VDD | 64 kHz frame clock |
+| CLK | digital in | 0 / VDD | 16 kHz frame clock (62.5 us) |
 | RST_N | digital in | 0 / VDD | asynchronous assert, released on a clock edge |
 | TRIM | digital in | 0 / VDD | a rising edge asks for a search; ignored during one |
 | CODE[7:0] | digital out | 0 / VDD | the trim code |
@@ -60,17 +60,40 @@ capacitors high); fast_hot (ff, 1.98 V, 70 C, resistors and capacitors low).
 | pedestal | 45 nA | 50 nA | 55 nA |
 | VTGT | | 1.0 V | |
 | IREF | | 50 nA (1 Gohm, 2 pF at the bench) | |
-| CLK | | 64 kHz (15.625 us) | |
+| CLK | | 16 kHz (62.5 us) | |
 
 ## Timing
 
-Frame: 134 clock cycles: reset 4 (62.5 us; the frame's code is applied at
-its start), integrate 128 (2.000 ms), strobe 1, decide 1. After RST_N the
-channel runs frames at code 128, half-LSB on. A TRIM edge starts eight search
-frames at the next frame boundary, MSB first, half-LSB off; DONE rises after
-the eighth, and the run frames that follow use the code with the half-LSB
-on. A search takes 16.75 ms after its boundary; from power-up with TRIM at
-1.2 ms, DONE rose at 19.02 ms at every corner (bench channel).
+Frame: 35 cycles of the 16 kHz clock, 2.1875 ms.
+
+| cycle | phase | what happens |
+|---|---|---|
+| 0 | reset (62.5 us) | the reset switch is closed and INT settles on VRST; the frame's code is applied at the cycle's start and settles here |
+| 1-32 | integrate (2.000 ms) | the switch is open: INT integrates the detector current less the skim |
+| 33 | strobe | the StrongARM compares the followers' outputs at STB's rise; its SR latch keeps the decision on CMP |
+| 34 | decide | the SAR takes CMP at the clock edge that ends the cycle, which is the frame boundary |
+
+The code register changes only at a frame boundary, so the array's
+controls move only while the reset switch is closed.
+
+RST_N asserts every register at once (reset switch closed, code 128,
+half-LSB on, DONE low) and is released on the second clock edge after it
+rises; frames then run at code 128 with the half-LSB leg on.
+
+TRIM is synchronised (three flip-flops). Its rising edge outside a search
+clears DONE at once and is latched until the next frame boundary, where
+eight search frames start, MSB first, with the half-LSB leg off: a trial
+bit is kept when CMP = 1 (INT ended above the target: too little skim).
+Edges during a search are ignored, and a new search needs TRIM low and a
+new rising edge, so a user who holds TRIM until DONE gets one search and a
+re-trim raised and dropped within a frame is never lost. A TRIM held high
+through RST_N asks for nothing. DONE rises at the boundary after the eighth
+search frame, when the kept code is applied with the half-LSB leg on: the
+run frame's end voltage then lies within half a step of the target.
+
+A search takes 17.5 ms (eight frames) after its boundary; from power-up
+with TRIM at 1.2 ms, DONE rose at 19.92 ms (bench channel, tt, 50 nA; run
+named under Characteristics).
 
 ## Characteristics
 

@@ -319,3 +319,26 @@ Figures from `signoff sim` of each bench at the named corner (this session).
   unconstrained endpoint.** Cause: RST_N and TRIM had only a max delay.
   Fix: an input delay of 0 anchored to the clock as well; the second run has
   neither warning.
+
+## The frame clock at 16 kHz (the channel's CPU time, second step)
+
+- **A channel run still took 11 CPU-minutes at tt, 50 nA.** Cause: the
+  64 kHz clock's 2,714 edges, each of which the whole circuit follows
+  through the kit buffer: 53,687 time points and 182,984 Newton iterations
+  (`signoff sim signoff/channel.toml channel --corner tt --at ped_na=50`
+  at commit 8e0d067). Fix: the integration time is the specification's,
+  not the clock's, so the frame is counted in fewer, longer cycles: 16 kHz,
+  reset 1 cycle (62.5 us, as before), integrate 32 (2.000 ms), strobe 1,
+  decide 1. The same run took 22,436 points and 70,880 iterations, the
+  same codes, and V(INT) at each strobe within 0.6 mV of the 64 kHz run's
+  (the README's CPU ledger names both runs).
+- **The channel deck's times in its control section were refused
+  (".csparam: no such command", then "RHS invalid" for every line that
+  used them).** Cause: `.csparam` written inside `.control`; it is a
+  netlist line. Fix: the two `.csparam` lines above `.control`.
+- **The logic bench expected the reset switch still closed on the third
+  edge after RST_N's release.** Cause: that held only while the reset
+  phase was 4 cycles; with one, the third edge already opens it. Fix: the
+  reset state checked over the synchroniser's two edges, and the third
+  edge checked as cycle 1 of a frame at code 128.
+
