@@ -6,7 +6,8 @@ codesweep: skim_sink + mirror_array, the skim at every code, INT = 1.0 V
 * Figures (pA unless named): lsb_pa (mean step, (I255 - I0) / 255),
 * max_step_pa and min_step_pa (largest and smallest code-to-code step),
 * leg_b3_pa .. leg_b0_pa (I(8), I(4), I(2), I(1) minus I(0)), leg_half_pa,
-* unit_pa (one unary leg: I(16) - I(0)), i255_ratio (I(255) / 50 nA).
+* unit_pa (one unary leg: I(16) - I(0)), i255_ratio (I(255) / 50 nA), i0_na
+* and i255_na (the skim at codes 0 and 255: the trim span).
 * The 256 currents go to codesweep_currents.txt in the run folder (code and
 * skim in A, one line a code).
 
@@ -60,6 +61,8 @@ let leg_b1_pa = (isk[2] - isk[0]) * 1e12
 let leg_b0_pa = (isk[1] - isk[0]) * 1e12
 let unit_pa = (isk[16] - isk[0]) * 1e12
 let i255_ratio = isk[255] / 50e-9
+let i0_na = isk[0] * 1e9
+let i255_na = isk[255] * 1e9
 let i0h0 = isk[0]
 echo "lsb_pa = $&lsb_pa"
 echo "max_step_pa = $&max_step_pa"
@@ -70,6 +73,8 @@ echo "leg_b1_pa = $&leg_b1_pa"
 echo "leg_b0_pa = $&leg_b0_pa"
 echo "unit_pa = $&unit_pa"
 echo "i255_ratio = $&i255_ratio"
+echo "i0_na = $&i0_na"
+echo "i255_na = $&i255_na"
 set s_i0 = $&i0h0
 alter vcode dc = 0
 alter vhsel dc = 1
