@@ -155,9 +155,10 @@ Xwlf  DET INT VOS VOR VTGT VRST RSTB STB CMP 0 wl_front
 
 * The op as benches/mc_blocks.sp runs its ops (gear, up to 500 Newton
 * iterations); the transient at reltol=1e-4, steps up to 10 us, with the KLU
-* solver as benches/channel.sp: at tt, 4,786 time points and 26-37 CPU-s.
-* Checked once on that run's deck: reltol=1e-5 (9,044 points) or steps up
-* to 2 us (12,003 points) moved no frame's end voltage by more than 0.012 mV.
+* solver as benches/channel.sp: at tt, 5,519 time points and 51 CPU-s (CI's
+* run at commit 865d03c). Checked once on the deck's 64 kHz frames:
+* reltol=1e-5 or steps up to 2 us moved no frame's end voltage by more than
+* 0.012 mV.
 .option method=gear reltol=1e-5 itl1=500 itl2=500 klu
 
 .control

@@ -15,10 +15,10 @@ Vtrim TRIM 0 0
 Xch DET VTGT IREF CLK RST_N TRIM CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 CODE7 DONE VDD 0 channel
 
 * Simulator: the KLU solver, as in the channel bench (in the deck: KLU breaks
-* .noise, which other benches of the configuration run). With it and the clock
-* of channel_sources.inc this run at tt took 94 s of CPU and 11,284 time points
-* against 123 s and 13,100 (both at once, extracted core, 2026-12-22); idd_ua
-* 3.1709 against 3.1703 uA with the PULSE clock (KLU alone: 3.1703).
+* .noise, which other benches of the configuration run): at tt, 4,855 time
+* points and 64 s of analysis with the 16 kHz clock (CI's run at commit
+* 865d03c), idd_ua 3.1717 uA (3.17 uA with the 64 kHz clock, CI's run at
+* commit 7b53daf).
 .option klu
 
 .control

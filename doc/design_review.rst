@@ -283,3 +283,44 @@ the run that covers it now.
        current replaced by the sink's whole VDD current (sink_idd_na),
        through an ammeter on its supply port.
      - Row sink_startup on the extracted core (bench ``startup``).
+
+Review of the landing of the noise, agreement and logic rows
+------------------------------------------------------------
+
+Read on a clean clone of commit 8e0d067 (`.ci/run` with an empty HOME, and
+`make trim PED=47.3` as a new user would) on an 8-core machine about 2.2
+times slower than the README's. Findings G1-G3, G5 and G6 go with the
+drawing of the whole channel and are not taken here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 28 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G4
+     - ``make trim PED=47.3`` printed its command line and then nothing for
+       14 minutes before its table; CI took 49 minutes and 338 CPU-minutes
+       there, and about 170 minutes on two such cores (CI has 120), since
+       80% of a channel run's time points lay within 1 us of one of the
+       64 kHz clock's 2,714 edges.
+     - breaks
+     - The frame clock at 16 kHz: 35 cycles (reset 1, 62.5 us as before;
+       integrate 32, 2.000 ms; strobe 1; decide 1), so a run follows 4
+       times fewer edges. The channel deck pauses at each strobe and 1.5
+       cycles later and prints the frame; scripts/trim.py follows the run
+       log and prints each frame with the time since the start, then the
+       table.
+     - ``make trim PED=47.3`` on a clean clone of 865d03c: frame 1 after
+       32 s, frame 10 after 2 min 18 s, code 99, 16.3 mV (the README's
+       section Use). The channel at tt, 50 nA (``signoff sim
+       signoff/channel.toml channel --corner tt --at ped_na=50``) at
+       6be9513 beside the same command on 8e0d067: 228 against 614
+       CPU-seconds, 22,436
+       against 53,687 time points, the same codes, V(INT) within 0.6 mV at
+       every strobe. CI on clean clones of 865d03c: the README's section
+       Sign-off. Tests: tests/test_trim_report.py (progress lines, garbled
+       ones said, a stale log cleared).

@@ -148,13 +148,13 @@ def follow(process, out, start, poll_s=2.0):
         finished = process.poll() is not None
         logs = list(Path(out).glob("spec/channel/*/run.log"))
         if logs:
-            with open(logs[0], errors="replace") as f:
+            with open(logs[0], "rb") as f:
                 f.seek(offset)
                 chunk = f.read()
             # keep a line cut at the file's end for the next read
-            whole = chunk[:chunk.rfind("\n") + 1]
-            offset += len(whole.encode(errors="replace"))
-            for line in whole.splitlines():
+            whole = chunk[:chunk.rfind(b"\n") + 1]
+            offset += len(whole)
+            for line in whole.decode(errors="replace").splitlines():
                 text = progress_line(line, time.monotonic() - start)
                 if text:
                     print(text, flush=True)
@@ -179,7 +179,7 @@ def main(argv=None):
     command = ["signoff", "sim", CONFIG, "channel", "--corner", args.corner, "--at", f"ped_na={ped_na:g}",
                "--out", str(out.relative_to(ROOT))]
     print("running:", " ".join(command), flush=True)
-    print("each frame as the run reaches it (about 5 CPU-minutes in all at tt):", flush=True)
+    print("each frame as the run reaches it (a run takes 2 to 4 CPU-minutes at tt):", flush=True)
     start = time.monotonic()
     # signoff sim's own output into files, read once it ends (a pipe left
     # unread while following the log could fill and stall it)

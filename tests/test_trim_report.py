@@ -143,3 +143,26 @@ def test_progress_lines_read_and_garbled_ones_said():
     assert "unreadable" in trim.progress_line("progress frame 4 code  vint 0.25 cmp  t 0.0088", 5)
     assert "unreadable" in trim.progress_line("progress frame 4 code x vint 0.25 cmp 0 t 0.0088", 5)
     assert trim.progress_line("frame4: code 160 vint 0.25 cmp 0 t 0.0088", 5) is None
+
+
+def test_follow_prints_lines_as_they_land_and_waits_for_a_cut_one(tmp_path, capsys):
+    """The log grows while the run goes on; a line cut at the file's end waits for its rest."""
+    log_file = tmp_path / "spec/channel/tt_ped_na_50.0/run.log"
+    log_file.parent.mkdir(parents=True)
+    whole = progress(FRAMES[:3])
+    cut = whole.index("progress frame 2") + 20
+    parts = [whole[:cut], whole[cut:], ""]
+
+    class Run:
+        calls = 0
+
+        def poll(self):
+            with open(log_file, "a") as f:
+                f.write(parts[self.calls])
+            self.calls += 1
+            return None if self.calls < len(parts) else 0
+
+    shown = trim.follow(Run(), tmp_path, 0.0, poll_s=0)
+    lines = [ln for ln in capsys.readouterr().out.splitlines() if "frame" in ln]
+    assert shown == 3 and len(lines) == 3
+    assert "frame  2  code 128  V(INT) 1.0456 V" in lines[1] and "unreadable" not in "".join(lines)

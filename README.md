@@ -46,8 +46,11 @@ and the per-sample block figures are `model/` (Python, numpy and scipy).
 
 Every figure below is from `signoff run` on both configurations
 (signoff/channel.toml, signoff/skim_core.toml) inside `.ci/run` on a clean
-clone at commit 7b53daf on 2026-12-23: **SIGNOFF PASS** for both, with
-signoff/pending empty, unless the row names another run. "extracted" means
+clone at commit 865d03c on 2026-12-23 (the 16 kHz frame clock): **SIGNOFF
+PASS** for both, unless the row names another run. signoff/pending holds
+only the drawn front end's rows and parts (its blocks are not drawn yet and
+its configuration, signoff/front_end.toml, does not exist, so nothing runs
+them). "extracted" means
 the skimming core (skim_sink, mirror_array) simulated from its drawn
 layout's extraction with the other blocks' schematics; "schematic" the
 blocks' SPICE netlists with junction areas and estimated wire loads;
@@ -59,11 +62,13 @@ characteristics and plots.
 
 | row | bound | figure (worst, where) | from | state |
 |---|---|---|---|---|
-| error_after_trim | <= 100 mV, every corner, 45/50/55 nA | 16.8 mV (tt ped_na=55); 2.2 to 16.8 over the 9 points | extracted core, other blocks schematic; whole channel, search acting | met |
-| error_after_trim_stretch | <= 50 mV (stretch) | 16.8 mV (tt ped_na=55) | same | met |
-| channel_tt | <= 100 mV, tt, 50 nA | 14.6 mV | same | met |
+| error_after_trim | <= 100 mV, every corner, 45/50/55 nA | 16.5 mV (tt ped_na=55); 1.8 to 16.5 over the 9 points | extracted core, other blocks schematic; whole channel, search acting | met |
+| error_after_trim_stretch | <= 50 mV (stretch) | 16.5 mV (tt ped_na=55) | same | met |
+| channel_tt | <= 100 mV, tt, 50 nA | 15.0 mV | same | met |
 | skim_flatness | <= 250 pA, every corner | 44.6 pA (slow_cold); 39.0, 44.6, 31.3 at tt, slow_cold, fast_hot | extracted | met |
 | skim_flatness_extracted | <= 250 pA, every corner (skim_core) | 44.6 pA (slow_cold); 39.0, 44.6, 31.3; with zero DRC errors (KLayout and Magic) and an LVS match on both cells, the layout fault caught | extracted | met |
+| trim_span_low_extracted | <= 44.85 nA at code 0, every corner (skim_core) | 41.78 nA (fast_hot); 41.65, 41.55, 41.78 | extracted array, bench codesweep | met |
+| trim_span_high_extracted | >= 56.0 nA at code 255, every corner (skim_core) | 57.20 nA (slow_cold); 57.35, 57.20, 57.53 | same | met |
 | sink_startup | <= 100 us, every corner | 84.5 us (fast_hot); 77.5, 81.5, 84.5 | extracted | met |
 | sink_loop_stability | >= 60 deg, every corner | 66.1 deg (fast_hot); 66.5, 67.3, 66.1 | extracted | met |
 | reset_ref_stability | >= 60 deg, every corner | 77.3 deg (fast_hot); 78.0, 79.0, 77.3 | schematic | met |
@@ -71,10 +76,10 @@ characteristics and plots.
 | output_noise | <= 5 mV rms, every corner | 3.87 mV (fast_hot); 3.47, 3.13, 3.87; an estimate from .noise | model over .noise of the extracted core and the input | met |
 | mismatch_yield | >= 0.96 of 50 samples, slow_cold | 1.00 (50 of 50 within 100 mV; error median 8.9, max 31.2 mV, sample 22 with a 2.5 mV offset; offsets' sigma 2.8 mV) | model over each sample's transistor runs (extracted core) | met |
 | model_agreement | <= 20 mV, tt and slow_cold | 1.06 mV (tt); 0.92 at slow_cold; 8 codes around the trimmed one at 50 nA | model against transistor frames (extracted core) | met |
-| logic_bench | 0 failures | 0 of 1,136,820 checks, 171 searches | Icarus, around the channel's behavioural model | met |
-| logic_reset | 0 unknown outputs | 0 (7,103 samples, from X everywhere) | Icarus | met |
+| logic_bench | 0 failures | 0 of 421,003 checks, 235 searches | Icarus, around the channel's behavioural model | met |
+| logic_reset | 0 unknown outputs | 0 (1,896 samples, from X everywhere) | Icarus | met |
 | flow_routed | 0 violations | 0 (routing DRC 0, antenna 0) | stock OpenROAD flow, sky130hd | met |
-| flow_slack_slow, flow_slack_fast | >= 0 ns, 5% derate | 0.577 ns, 0.162 ns (hold; setup over 3 us) | same | met |
+| flow_slack_slow, flow_slack_fast | >= 0 ns, 5% derate | 0.153 ns, 0.0745 ns (hold, removal of the reset synchroniser's output; setup over 12 us) | same | met |
 
 The four planted faults are caught (same run): a reference unit drawn on
 the SUMX bus (LVS, skim_core), the reset reference's Miller capacitors
@@ -83,28 +88,37 @@ of their area (output_noise, the model's row) and the thermometer decoder
 off by one (logic_bench).
 
 The search at tt, 50 nA (the same run, the channel bench's log; `make trim`
-prints this table):
+prints each frame as the run reaches it, then this table):
 
 | frame | role | code | V(INT) at the strobe | CMP |
 |---|---|---|---|---|
-| 1 | run (half-LSB on) | 128 | 1.7146 V | 1 |
-| 2 | search (half-LSB off) | 128 | 1.7176 V | 1 |
-| 3 | search | 192 | 0.0719 V | 0 |
-| 4 | search | 160 | 0.2525 V | 0 |
-| 5 | search | 144 | 0.9903 V | 0 |
-| 6 | search | 136 | 1.3707 V | 1 |
-| 7 | search | 140 | 1.1831 V | 1 |
-| 8 | search | 142 | 1.0864 V | 1 |
-| 9 | search | 143 | 1.0392 V | 1 |
-| 10 | run (half-LSB on) | 143 | 1.0146 V | 1 (14.6 mV above the target: code 144 would end ~33 mV under it) |
+| 1 | run (half-LSB on) | 128 | 1.7141 V | 1 |
+| 2 | search (half-LSB off) | 128 | 1.7178 V | 1 |
+| 3 | search | 192 | 0.0718 V | 0 |
+| 4 | search | 160 | 0.2523 V | 0 |
+| 5 | search | 144 | 0.9902 V | 0 |
+| 6 | search | 136 | 1.3709 V | 1 |
+| 7 | search | 140 | 1.1826 V | 1 |
+| 8 | search | 142 | 1.0867 V | 1 |
+| 9 | search | 143 | 1.0391 V | 1 |
+| 10 | run (half-LSB on) | 143 | 1.0150 V | 1 (15.0 mV above the target: code 144 would end ~33 mV under it) |
 
-Final codes over the corners and pedestals (same run): tt 62 / 143 / 225, slow_cold 65 / 146 / 228, fast_hot 59 / 140 / 221 for 45 / 50 / 55 nA, so the trim range's ends are not reached; the largest V(DET) over a run 1.924 V (slow_cold, 55 nA, under the plan's 1.95 V; review F6), the DI's largest V_SD 1.84 V, and the strobes' largest dip of VTGT 150-330 mV, at the strobe's fall after the decision (review F3).
+The 64 kHz clock of the runs before (`signoff sim signoff/channel.toml
+channel --corner tt --at ped_na=50` on a clone of commit 8e0d067, run beside
+the same command at 6be9513) gave the same codes with V(INT) within 0.6 mV
+at every strobe (14.6 mV in the run frame); DONE now rises at 19.92 ms (19.02 then), since a frame is 2.1875 ms
+(35 cycles of 62.5 us) against 2.094.
+
+Final codes over the corners and pedestals (same run): tt 62 / 143 / 225, slow_cold 65 / 146 / 228, fast_hot 59 / 140 / 221 for 45 / 50 / 55 nA (the same as with the 64 kHz clock), so the trim range's ends are not reached; the largest V(DET) over a run 1.924 V (slow_cold, 55 nA, under the plan's 1.95 V; review F6), the DI's largest V_SD 1.84 V, and the strobes' largest dip of VTGT 150-325 mV, at the strobe's fall after the decision (review F3).
 
 Block figures beside the rows. tt from the CI run above (`make
-review-runs`); slow_cold and fast_hot from `make review-corners` at commit
-7b53daf on 2026-12-23; the offset's sigma from `signoff sim
+review-runs`); slow_cold and fast_hot from `make review-runs
+REVIEW_CORNERS="slow_cold fast_hot"` in that clean clone of 865d03c (the
+comparator bench now strobes for 62.5 us cycles; every figure below came
+out as at commit 7b53daf); the offset's sigma from `signoff sim
 signoff/channel.toml comparator --samples 40 --seed 1` at tt and slow_cold
-(the netlists of 7b53daf, the same day). tt / slow_cold / fast_hot:
+at commit 7b53daf (the same netlists, the bench's 15.625 us strobes), not
+run again. tt / slow_cold / fast_hot:
 
 | bench | figure | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
@@ -116,13 +130,15 @@ signoff/channel.toml comparator --samples 40 --seed 1` at tt and slow_cold
 | frontend | DI V_SD at INT 1.4 V / at INT 0.05 V (V) | 0.39 / 1.74 | 0.47 / 1.81 | 0.29 / 1.64 |
 | codesweep | LSB, largest / smallest step (pA) | 61.6, 64.8 / 48.3 | 61.4, 66.4 / 48.5 | 61.8, 66.8 / 44.1 |
 | codesweep | b3, b2, b1, b0, half-LSB legs (pA) | 487, 248, 127, 64.7, 33.0 | 485, 247, 126, 64.3, 32.9 | 490, 251, 129, 66.8, 34.9 |
+| codesweep | skim at code 0 / 255, half-LSB off (nA; the trim span rows) | 41.65 / 57.35 | 41.55 / 57.20 | 41.78 / 57.53 |
 | codesweep | I(255) / IREF | 1.147 | 1.144 | 1.151 |
 | resetref | INT within 1 mV of VRST after the switch closes (us) | 17.2 | 18.8 | 15.9 |
 
 The crossings of the specification's ranges (slow and cold at 1.98 V, fast
 and hot at 1.62 V, passives against transistors) are recorded in
 `doc/crossings.md`: every block worked and met its rows at all four, the
-channel trimmed 55 nA at ff, 70 C, 1.62 V to 8.9 mV.
+channel trimmed 55 nA at ff, 70 C, 1.62 V to 9.3 mV (the 16 kHz clock,
+commit 6be9513).
 
 ## The drawn core
 
@@ -159,14 +175,28 @@ Python module, Magic and Netgen, the sky130A kit under `$PDK_ROOT`, and the
 missing pedestal before any simulation, runs the whole channel on
 transistors (the core extracted) from power-up through the eight search
 frames to the first run frame (`CORNER=slow_cold` or `fast_hot` for the
-other corners), and prints each frame's code, V(INT) at the strobe and the
-comparator's decision, then the final code and the error against 1.0 V. A
-pedestal outside the trim range ends at code 0 or 255 with DONE, and the
-report says so. A run takes about 5 CPU-minutes at tt.
+other corners). It prints each frame's code, V(INT) at the strobe and the
+comparator's decision as the run reaches it, with the time since the start,
+then the table of the ten frames, the final code and the error against
+1.0 V. A pedestal outside the trim range ends at code 0 or 255 with DONE,
+and the report says so. On a clean clone of 865d03c, `make trim PED=47.3`
+printed its first frame after 32 s and its last after 2 min 18 s, and ended
+on code 99 with 16.3 mV of error, in 139 s of wall time and 137 CPU-seconds
+(on six cores beside other runs):
+
+    [ 0m32s] frame  1  code 128  V(INT) 0.0818 V  CMP 0  (at 2.290 ms simulated)
+    [ 0m44s] frame  2  code 128  V(INT) 0.0816 V  CMP 0  (at 4.478 ms simulated)
+    [ 0m56s] frame  3  code  64  V(INT) 1.7835 V  CMP 1  (at 6.665 ms simulated)
+    ...
+    DONE rose at 19.915 ms; final code 99 (0x63); V(INT) at 2 ms in the run frame 1.0163 V; error 16.3 mV against 1.0 V
+
+With the 64 kHz clock, a review's run of the same command at commit
+8e0d067, on a machine about 2.2 times slower, had printed nothing for 14
+minutes and ended on code 99 with 15.9 mV.
 
 `make test` runs the project's own tests: a short Icarus test of the
 search (tests/cases/tb_skim_ctrl.sv: frame timing, TRIM held until DONE and
-re-trims), the main job's pedestal checks and report reading, the generated
+re-trims), the main job's pedestal checks, progress lines and report reading, the generated
 netlist, the model's parts against known answers (an end voltage in closed
 form, the search with an offset of either sign, the worst of unequal values
 in both orders, garbled or missing block figures and false operating points
@@ -190,9 +220,13 @@ The project needs the `signoff` command, the machine's sign-off tool.
 `signoff/channel.toml` (kind models: every row of the channel, each bench at
 the specification's corners, the core from its layout) and
 `signoff/skim_core.toml` (kind analog: the drawn sink and array, DRC in
-KLayout's deck and Magic, LVS, the flatness row on the extraction, and the
-planted layout fault). Each includes an equal copy of its locked limits
-(`signoff/channel.limits.toml`, `signoff/skim_core.limits.toml`). The last
+KLayout's deck and Magic, LVS, the flatness row and the trim span's two
+rows on the extraction, and the planted layout fault). Each includes an
+equal copy of its locked limits (`signoff/channel.limits.toml`,
+`signoff/skim_core.limits.toml`). The third locked file,
+`signoff/front_end.limits.toml`, holds the rows of the front end once
+drawn; no configuration includes it yet, and its rows stand in
+signoff/pending. The last
 line of each run is the verdict, and only **SIGNOFF PASS** is signed off.
 SIGNOFF OPEN means that everything that failed stands in `signoff/pending`,
 the list of rows not met yet and parts not built yet, each with its reason;
@@ -226,36 +260,56 @@ kit's stock OpenROAD flow, sky130hd, slow and fast Liberty, 5% derate).
 
 `.ci/run` installs what the project uses, runs `make test`, `make signoff`
 and `make review-runs` (the design review's block benches, which hold no
-row, at tt), and prints `signoff/pending`. On this project's 8-core machine the whole of .ci/run took 1,371 s of wall time (23 minutes) and 9,092 CPU-seconds (152 CPU-minutes; CI run at 7b53daf). With every core busy each run costs more CPU than alone: the nine channel runs took 508-617 s each there against 281-290 s alone. A second clean-clone CI run at 35c53e3 (the datasheet and its plots added) gave the same figures in every row, in 1,138 s of wall time and 7,446 CPU-seconds. On two cores (a clean clone at 3df52dc, `.ci/run` under `taskset -c 0,1`, so signoff ran two simulations at a time) the whole of .ci/run took 3,813 s of wall time (64 minutes, inside CI's 120) and 7,440 CPU-seconds, both configurations SIGNOFF PASS with the same figures in every row; the channel runs took 341-492 CPU-seconds each there.
+row, at tt), and prints `signoff/pending`. With the 16 kHz frame clock, on
+a clean clone of 865d03c with an empty HOME on this project's 8-core
+machine, the whole of .ci/run took 945 s of wall time (16 minutes) and
+5,876 CPU-seconds (98 CPU-minutes); on two cores of it (a second clean
+clone, `.ci/run` under `taskset -c 0,1`, so signoff ran two simulations at
+a time, while the other six cores ran `make trim` and block benches for
+some minutes) it took 2,048 s of wall time (34 minutes, inside CI's 120) and
+3,906 CPU-seconds, SIGNOFF PASS on both configurations and the same figures
+in every row each time. With the 64 kHz clock the README's earlier runs
+had taken 1,138-1,371 s and 124-152 CPU-minutes on 8 cores (commits 7b53daf,
+35c53e3) and 3,813 s on two (3df52dc); a review's run of 8e0d067 on a
+machine about 2.2 times slower took 49 minutes and 338 CPU-minutes on 8
+cores. With every core busy each run costs more CPU than alone: the nine
+channel runs took 200-245 s of ngspice's analysis time each in the 8-core
+run above, 104-121 s in the two-core run, and `make trim` at tt 137
+CPU-seconds in all on six cores beside other runs.
 
-CPU ledger: one thread a run, measured by `/usr/bin/time` around `signoff
-sim` of each bench on this machine (8 cores, other runs beside it) during
-the work on commits 4b093ac to 7b53daf, 2026-12-22/23; CPU-seconds a run,
-and the runs that CI makes:
+CPU ledger: one thread a run, CPU-seconds a run and the runs that CI
+makes. The channel, supply, agree, comparator, logic and flow lines are
+from the 16 kHz clock (commits 6be9513 and 865d03c: `/usr/bin/time` around
+`signoff sim` of the bench, or ngspice's own count in the run's log where
+the line says CI); the rest from `/usr/bin/time` around `signoff sim` of
+each bench during the work on commits 4b093ac to 7b53daf, 2026-12-22/23,
+decks that the clock does not touch.
 
 | run | CPU-s a run | runs in CI | CPU-min in CI |
 |---|---|---|---|
-| channel (whole channel, 21.2 ms; error_after_trim, its stretch and channel_tt share them) | 290 (tt) and 281 (slow_cold, 45 nA) beside three other runs; 508-617 in CI with every core busy | 9 | 43-93 |
+| channel (whole channel, 22.1 ms; error_after_trim, its stretch and channel_tt share them) | 137 (tt, 47.3 nA, `make trim`), 228 (tt, 50 nA, beside two other runs); of analysis 200-245 in CI on 8 cores with every core busy (508-617 with the 64 kHz clock), 104-121 in CI on two cores | 9 | 30-37 |
 | mc_trim (one mismatch sample's deck and the model) | 32-69, 39 on average over 50 (6 at once) | 50 | 33 |
-| supply | 94 | 1 | 1.6 |
+| supply | 64 of analysis in CI (94 with the 64 kHz clock) | 1 | 1.1 |
 | startup | 32-33 | 3 | 1.6 |
 | sink_flat (channel and skim_core) | 15-29 | 6 | 2.2 |
+| codesweep in skim_core (the trim span rows) | 17-50 | 3 | 1.5 |
 | sink_loop | 2-3 | 3 | 0.15 |
 | stability | 1.2-1.6 | 3 | 0.1 |
-| skim_core's own checks (extraction, DRC, LVS, layout fault) besides sink_flat | ~30 | 1 | 0.5 |
-| review runs at tt: comparator, frontend, codesweep, resetref | 27-32, 28-32, 17-50, 7-8 | 4 | 1.5 |
+| skim_core's own checks (extraction, DRC, LVS, layout fault) besides its benches | ~30 | 1 | 0.5 |
+| review runs at tt: comparator, frontend, codesweep, resetref | 70 (the comparator, its 62.5 us strobe cycles; 23 with 15.625 us), 28-32, 17-50, 7-8 | 4 | 2.6 |
 | noise | 24-27 | 3 | 1.3 |
-| agree (block deck and eight frames) | 66-74 | 2 | 2.5 |
-| logic (bench and reset test) | 15 | 1 | 0.25 |
-| flow (the stock flow) | 103-126 | 1 | 2.1 |
-| faults: noise (3 corners), stability (3), logic, and the layout fault | 75, 4, 15, ~10 | 1 each | 1.7 |
+| agree (block deck and eight frames) | 94-101 in CI (block deck 44-50, frames 47-51) | 2 | 3.3 |
+| logic (bench and reset test) | 5 | 1 | 0.1 |
+| flow (the stock flow) | 110 | 1 | 1.8 |
+| faults: noise (3 corners), stability (3), logic, and the layout fault | 75, 4, 5, ~10 | 1 each | 1.6 |
 | make test, make layout | 4, 1 | 1 | 0.1 |
 
 ## Documents
 
 - `doc/datasheet.md`: the datasheet: pins, operating conditions, the
   characteristics over the corners and the main plots (`make plots`).
-- `doc/design_review.rst`: the review's findings (the plan's and the first
-  landing's), each with its fix and the test or run that covers it.
+- `doc/design_review.rst`: the reviews' findings (the plan's, the first
+  landing's and the one taken with the 16 kHz clock), each with its fix and
+  the test or run that covers it.
 - `doc/crossings.md`: the crossings of the specification's ranges.
 - `doc/failures.md`: each design failure met, its cause and its fix.

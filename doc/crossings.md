@@ -69,10 +69,12 @@ first cut's (commit 0fb2ef9), which they replaced:
 
 The channel once at ff, 70 C, 1.62 V with a 55 nA pedestal (`signoff sim
 signoff/crossings/crossings.toml channel --corner ff_hot_low_supply --at
-ped_na=55`, the F2 sizes and the channel deck's gear integration, this
-session, extracted core): the search ended on code 221 with DONE at
-19.02 ms, the run frame at 1.0089 V, an error of 8.9 mV (rows
+ped_na=55` at commit 6be9513: the F2 sizes, gear integration, the 16 kHz
+frame clock, extracted core): the search ended on code 221 with DONE at
+19.92 ms, the run frame at 1.0093 V, an error of 9.3 mV (rows
 error_after_trim and its stretch met there); V_DET 1.698 V, the largest
-V(DET) 1.743 V and V(INT) 1.711 V, the DI's largest V_SD 0.875 V, VTGT's
-largest dip 217 mV; 377 CPU-seconds. With the first cut (commit 0fb2ef9)
-the same run had ended on 221 at 0.9 mV.
+V(DET) 1.743 V and V(INT) 1.711 V, the DI's largest V_SD 0.886 V, VTGT's
+largest dip 217 mV; 303 CPU-seconds. The same run with the 64 kHz clock
+(commit 8e0d067's deck) had ended on 221 at 8.9 mV with DONE at 19.02 ms,
+in 377 CPU-seconds; with the first cut's comparator (commit 0fb2ef9) on
+221 at 0.9 mV.

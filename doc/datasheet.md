@@ -8,8 +8,10 @@ moves the node. A built-in successive-approximation search trims the skim in
 eight 2 ms frames on a shuttered pixel and returns the code on pins.
 
 Unless a row says otherwise, every figure is from `.ci/run` on a clean clone
-at commit 7b53daf (2026-12-23): `signoff run` on signoff/channel.toml and
-signoff/skim_core.toml (both SIGNOFF PASS) and the review benches at tt.
+at commit 865d03c (2026-12-23, the 16 kHz frame clock): `signoff run` on
+signoff/channel.toml and signoff/skim_core.toml (both SIGNOFF PASS) and the
+review benches at tt; slow_cold and fast_hot of the review benches from
+`make review-runs REVIEW_CORNERS="slow_cold fast_hot"` in the same clone.
 "extracted" means the skimming core (skim_sink, mirror_array) simulated from
 its drawn layout's extraction with the other blocks' schematics;
 "schematic" the blocks' netlists with junction areas and estimated wire
@@ -92,8 +94,8 @@ search frame, when the kept code is applied with the half-LSB leg on: the
 run frame's end voltage then lies within half a step of the target.
 
 A search takes 17.5 ms (eight frames) after its boundary; from power-up
-with TRIM at 1.2 ms, DONE rose at 19.92 ms (bench channel, tt, 50 nA; run
-named under Characteristics).
+with TRIM at 1.2 ms, DONE rose at 19.92 ms at every corner and pedestal
+(bench channel, in the CI run named at the top).
 
 ## Characteristics
 
@@ -101,12 +103,13 @@ min / typ / max are over the three corners (typ is tt); each names its run.
 
 | characteristic | min | typ | max | unit | from |
 |---|---|---|---|---|---|
-| error after trim, 45 / 50 / 55 nA (row <= 100 mV, stretch <= 50) | 2.2 | 14.6 (50 nA) | 16.8 | mV | extracted, bench channel, 9 runs |
+| error after trim, 45 / 50 / 55 nA (row <= 100 mV, stretch <= 50) | 1.8 | 15.0 (50 nA) | 16.5 | mV | extracted, bench channel, 9 runs |
 | final code, 45 / 50 / 55 nA | 59 / 140 / 221 | 62 / 143 / 225 | 65 / 146 / 228 | | extracted, bench channel |
 | error after trim, 50 mismatch samples at slow_cold (row: >= 48 within 100 mV) | 50 of 50 within; median 8.9 | | 31.2 | mV | model, mc_trim |
 | skim change over INT = 0.6-1.4 V at 50 nA (row <= 250 pA) | 31.3 | 39.0 | 44.6 | pA | extracted, sink_flat |
 | skim output resistance at code 128 | 18.5 | 21.1 | 26.3 | Gohm | extracted, sink_flat |
-| trim step (LSB), half-LSB off | 61.4 | 61.6 | 61.8 | pA | extracted, codesweep (tt in CI; slow_cold, fast_hot by `make review-corners` at 7b53daf) |
+| skim at code 0 / code 255, half-LSB off (rows <= 44.85 / >= 56.0 nA) | 41.55 / 57.20 | 41.65 / 57.35 | 41.78 / 57.53 | nA | extracted array, codesweep (skim_core) |
+| trim step (LSB), half-LSB off | 61.4 | 61.6 | 61.8 | pA | extracted, codesweep (tt in CI; slow_cold, fast_hot by the review runs named at the top) |
 | largest / smallest code step | | 64.8 / 48.3 | 66.8 / 44.1 | pA | same |
 | I(255) / IREF | 1.144 | 1.147 | 1.151 | | same |
 | integrated noise at 2 ms (row <= 5 mV rms) | 3.13 | 3.47 | 3.87 | mV rms | model over .noise, noise bench (an estimate) |
@@ -116,13 +119,13 @@ min / typ / max are over the three corners (typ is tt); each names its run.
 | reset reference phase margin (row >= 60 deg) | 77.3 | 78.0 | 79.0 | deg | schematic, stability |
 | supply current, frame average (row <= 8 uA, tt) | | 3.17 | | uA | extracted core, supply |
 | comparator offset at INT, systematic | 0.44 | 1.57 | 3.78 | mV | schematic, comparator |
-| comparator offset at INT, sigma of 40 mismatch samples | 2.36 (slow_cold) | 2.67 | | mV | schematic, comparator `--samples 40 --seed 1` (runs of 2026-12-23, netlists of 7b53daf) |
+| comparator offset at INT, sigma of 40 mismatch samples | 2.36 (slow_cold) | 2.67 | | mV | schematic, comparator `--samples 40 --seed 1` (runs at commit 7b53daf: the same netlists, the bench's 15.625 us strobes) |
 | INT within 1 mV of VRST after the reset closes | 15.9 | 17.2 | 18.8 | us | schematic, resetref |
 | V_DET at 50 nA | 1.694 | 1.795 | 1.866 | V | schematic, frontend |
 | largest V(DET) over a run | 1.767 | 1.846 | 1.924 | V | extracted, channel |
-| VTGT's largest dip at a strobe, in the channel | 150 | 250 | 330 | mV | extracted, channel (at the strobe's fall, after the decision, < 1 us) |
-| logic: failed checks / unknown outputs after reset | | 0 / 0 | | | Icarus, logic (1,136,820 checks, 171 searches) |
-| logic routed: violations; worst slack slow / fast | | 0; 0.577 / 0.162 | | ns | OpenROAD, flow (hold-limited; 5% derate) |
+| VTGT's largest dip at a strobe, in the channel | 150 | 250 | 325 | mV | extracted, channel (at the strobe's fall, after the decision, < 1 us) |
+| logic: failed checks / unknown outputs after reset | | 0 / 0 | | | Icarus, logic (421,003 checks, 235 searches; 1,896 reset samples) |
+| logic routed: violations; worst slack slow / fast | | 0; 0.153 / 0.0745 | | ns | OpenROAD, flow (hold-limited, the reset synchroniser's removal; 5% derate) |
 
 ## Plots
 
