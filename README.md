@@ -106,8 +106,9 @@ prints each frame as the run reaches it, then this table):
 The 64 kHz clock of the runs before (`signoff sim signoff/channel.toml
 channel --corner tt --at ped_na=50` on a clone of commit 8e0d067, run beside
 the same command at 6be9513) gave the same codes with V(INT) within 0.6 mV
-at every strobe (14.6 mV in the run frame); DONE now rises at 19.92 ms (19.02 then), since a frame is 2.1875 ms
-(35 cycles of 62.5 us) against 2.094.
+at every strobe (14.6 mV in the run frame); DONE now rises at 19.92 ms
+(19.02 then), since a frame is 2.1875 ms (35 cycles of 62.5 us) against
+2.094.
 
 Final codes over the corners and pedestals (same run): tt 62 / 143 / 225, slow_cold 65 / 146 / 228, fast_hot 59 / 140 / 221 for 45 / 50 / 55 nA (the same as with the 64 kHz clock), so the trim range's ends are not reached; the largest V(DET) over a run 1.924 V (slow_cold, 55 nA, under the plan's 1.95 V; review F6), the DI's largest V_SD 1.84 V, and the strobes' largest dip of VTGT 150-325 mV, at the strobe's fall after the decision (review F3).
 
@@ -196,10 +197,10 @@ minutes and ended on code 99 with 15.9 mV.
 
 `make test` runs the project's own tests: a short Icarus test of the
 search (tests/cases/tb_skim_ctrl.sv: frame timing, TRIM held until DONE and
-re-trims), the main job's pedestal checks, progress lines and report reading, the generated
-netlist, the model's parts against known answers (an end voltage in closed
-form, the search with an offset of either sign, the worst of unequal values
-in both orders, garbled or missing block figures and false operating points
+re-trims), the main job's pedestal checks, progress lines and report
+reading, the generated netlist, the model's parts against known answers
+(an end voltage in closed form, the search with an offset of either sign,
+the worst of unequal values in both orders, garbled or missing block figures and false operating points
 that must fail), the noise model's integrals (a resistor's 4kT/R through
 the bench's own reading, white and 1/f noise through the window against
 their closed forms), the agreement's comparison, the readers of the logic
