@@ -269,7 +269,10 @@ clone, `.ci/run` under `taskset -c 0,1`, so signoff ran two simulations at
 a time, while the other six cores ran `make trim` and block benches for
 some minutes) it took 2,048 s of wall time (34 minutes, inside CI's 120) and
 3,906 CPU-seconds, SIGNOFF PASS on both configurations and the same figures
-in every row each time. With the 64 kHz clock the README's earlier runs
+in every row each time. A third clean-clone run on 8 cores at 9f28763
+(comments, docs and the main job's log reading changed since) gave the
+same figures in every row, in 1,125 s and 7,116 CPU-seconds. With the
+64 kHz clock the README's earlier runs
 had taken 1,138-1,371 s and 124-152 CPU-minutes on 8 cores (commits 7b53daf,
 35c53e3) and 3,813 s on two (3df52dc); a review's run of 8e0d067 on a
 machine about 2.2 times slower took 49 minutes and 338 CPU-minutes on 8
