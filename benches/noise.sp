@@ -33,7 +33,7 @@ noise: .noise of the skim path and of the input at INT, and of the reset level, 
 * The search's code with the half-LSB on is the run frame's trimmed code,
 * within half a step of the target; it is printed as `code`. The skim is
 * 42 + code/16 + 1/32 nA times the array's ratio to IREF, and the search
-* makes it ~55 nA + 0.40 V x C / 2 ms: this session's runs (extracted core)
+* makes it ~55 nA + 0.40 V x C / 2 ms: runs for commit 7b53daf (extracted core)
 * found 224 at tt, 227 at slow_cold, 220 at fast_hot, inside the 214-228
 * that the plan expects at 55 nA. INT held at 1.0 V sets the skim of the
 * frame's end; over the frame INT runs 1.4 -> 1.0 V, which moves the skim

@@ -172,7 +172,7 @@ the run that covers it now.
      - degrades
      - Pair 27/2.2, latch 3.2/0.6 and 1.5/0.6, followers 24/2.4: sigma
        2.67 mV at tt and 2.36 mV at slow_cold (bench ``comparator``, 40
-       samples, seed 1, this session), all 40 right at +-25 mV and far out
+       samples, seed 1, runs for commit 7b53daf), all 40 right at +-25 mV and far out
        at both. The resize had first been taken back: at slow_cold, 45 nA
        the channel's fourth search frame (INT 0.073 V, VOS at 0 V) came
        out CMP = 1 (927 mV). That was the channel deck's trapezoidal
@@ -196,7 +196,7 @@ the run that covers it now.
        after 3.8 ns), ~0.6 fC through the DI's ~1.3 uS, 0.3 uV on INT; the
        first cut's is smaller. Over a whole channel run the largest dip
        of VTGT is 250 mV at tt, 50 nA and 163 mV at slow_cold, 45 nA
-       (channel bench, this session, the F2 sizes; 32 mV with the first
+       (channel bench, runs for commit 7b53daf, the F2 sizes; 32 mV with the first
        cut), each at a strobe's fall. In a row every column strobes on the same
        edge and brings its own DI gate (~10 pF) to the shared line, so the
        dip per column does not grow with the row.
@@ -259,8 +259,8 @@ the run that covers it now.
        which no unit area changes) gives 2.89 mV and the flicker the rest,
        ~1.6 mV, under a quarter of the variance.
      - Row output_noise (bench ``noise``, every corner, extracted core):
-       3.47 / 3.13 / 3.87 mV at tt / slow_cold / fast_hot (this session's
-       runs; the units' flicker ~16% of the variance). The one-off bench
+       3.47 / 3.13 / 3.87 mV at tt / slow_cold / fast_hot (runs for
+       commit 7b53daf; the units' flicker ~16% of the variance). The one-off bench
        ``skim_noise`` that made the figures beside (schematic, commit
        cd00d2c) is superseded by it and removed.
    * - F9

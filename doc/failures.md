@@ -6,7 +6,7 @@ One short entry each: what failed, its cause, the fix.
 
 Figures are from the schematic: `signoff sim` of the benches stability and
 resetref at the named corner, or device sweeps by hand in ngspice where the
-entry says so (this session).
+entry says so (runs for commit ceed23b).
 
 - **OTA load on pfet_01v8 left the input pair no headroom (caught in the
   device sweep, before the first bench).** Cause: pfet_01v8 (W=2 L=3) needs
@@ -43,7 +43,7 @@ entry says so (this session).
 
 Figures are from the schematic: `signoff sim` of the benches comparator and
 frontend at the named corner, or sizing runs of one device by hand in ngspice
-(the input device's V_SG, the reltol study), this session.
+(the input device's V_SG, the reltol study), runs for commit 167365b.
 
 - **DI input V_SG over the limit at ss, 0 C.** A pfet_01v8 of W/L 2.5-10
   needed V_SG = 0.94-1.02 V at 50 nA (ss, 0 C), over the 0.95 V that keeps
@@ -118,7 +118,7 @@ the follower's gate, outside signoff).
 
 ## Channel level, logic and benches
 
-Found while bringing the channel up (bench `channel` at tt, this session).
+Found while bringing the channel up (bench `channel` at tt, runs for commit 5b61a51).
 
 - **The bench's first run for V_DET could not be followed by the real one.**
   The plan reads V_DET in a short first run and sets the bolometer's rail with
@@ -154,7 +154,7 @@ Found while bringing the channel up (bench `channel` at tt, this session).
 ## The drawn core (layout/draw.py; configuration skim_core)
 
 Found while drawing skim_sink and mirror_array, each by `signoff run
-signoff/skim_core.toml` or `signoff extract` on the cell (this session).
+signoff/skim_core.toml` or `signoff extract` on the cell (runs for commit 4b093ac).
 
 - **Magic's LU.2: n-diffusion more than 15 um from a contacted p-tap.** The
   first unit drawn had its inner chain nodes too far from any tap. Fix: a
@@ -179,7 +179,7 @@ signoff/skim_core.toml` or `signoff extract` on the cell (this session).
 ## The channel run's CPU time (review F1)
 
 Bench `channel` at tt, 50 nA, by `signoff sim` under `/usr/bin/time`, with
-`rusage` in the deck for time points and Newton iterations (this session).
+`rusage` in the deck for time points and Newton iterations (runs for commit fe62bf0).
 CPU time moved by +-30% with the machine's load, so each pair compared was
 run at the same time; points and iterations do not depend on load.
 
@@ -223,7 +223,8 @@ run at the same time; points and iterations do not depend on load.
 ## Comparator offset and the mismatch row (review F2; bench mc_trim)
 
 Figures are from `signoff sim` with mismatch samples (`--samples 40 --seed
-1` for the comparator, 50 for mc_trim) at the named corner (this session).
+1` for the comparator, 50 for mc_trim) at the named corner (runs for
+commits df509a3 to 7b53daf).
 
 - **Comparator offset sigma 8.8-8.95 mV at INT (26 of 40 samples failed the
   bench's own +-5 mV sign checks).** Cause: the StrongARM's input pair
@@ -236,7 +237,7 @@ Figures are from `signoff sim` with mismatch samples (`--samples 40 --seed
   run at 7238aaa): the fourth search frame ended with INT at 0.073 V, the
   signal follower cut off and VOS at 0 V against VOR at 0.52 V, and CMP
   came out 1 ("too little skim"): code 96, 927 mV of error. The resize was
-  first taken back. Cause, found in this session: not the circuit but the
+  first taken back. Cause, found in the runs for commit 7b53daf: not the circuit but the
   channel deck's integration. Its waveform showed the latch leading the
   right way (OS 0.30 V, OR 0.11 V, 43 ns after STB), then one 20 ns
   trapezoidal step across the ~15 ns regeneration that landed on the other
@@ -285,7 +286,7 @@ Figures are from `signoff sim` with mismatch samples (`--samples 40 --seed
 
 ## The model's noise and agreement (benches noise, agree)
 
-Figures from `signoff sim` of each bench at the named corner (this session).
+Figures from `signoff sim` of each bench at the named corner (runs for commit 7b53daf).
 
 - **The planted C_int fault stopped the noise model instead of raising its
   figure.** Cause: model/noise.py refused an INT node capacitance outside
