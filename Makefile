@@ -7,11 +7,11 @@
 #   make review-corners           the same at every corner (recorded in the README, not run by CI)
 #   make crossings                each block's shortest bench at the crossings of the ranges, and the
 #                                 channel once at ff, 70 C, 1.62 V, 55 nA (recorded in doc/crossings.md)
-#   make layout                   the drawn core (skim_sink, mirror_array) as GDS in build/layout/
-#   make layout-png               doc/layout.png, the drawn core for the README
+#   make layout                   the seven drawn cells as GDS in build/layout/
+#   make layout-png               doc/layout.png, the seven drawn cells for the README
 #   make logic                    the logic's self-checking bench and reset test in Icarus
 #   make flow                     the stock OpenROAD flow on the logic (products in build/flow/work)
-#   make plots                    doc/plots/*.png for the datasheet, from the runs of make signoff and make review-runs
+#   make plots                    doc/plots/*.png for the datasheet, from the runs of make signoff
 
 PYTHON  ?= python3
 # klayout.db lives in the EDA tools' Python
@@ -22,11 +22,12 @@ BENCH   ?= channel
 CONFIGS := $(wildcard signoff/*.toml)
 COSIM   := build/rtl/skim_ctrl_cosim.vvp
 
-# Block benches that cover review findings but hold no row of the
-# specification, so `signoff run` does not run them: comparator (R1),
-# frontend (R2), codesweep (R7, R11), resetref (reset recovery). Their
-# figures are printed; each run's log stays under build/signoff/.
-REVIEW_BENCHES := comparator frontend codesweep resetref
+# The block bench that covers a review finding but holds no row of the
+# specification, so `signoff run` does not run it: resetref (reset
+# recovery). comparator, frontend and codesweep hold rows of
+# signoff/front_end.toml and signoff/skim_core.toml, which run them at every
+# corner. Each run's log stays under build/review/.
+REVIEW_BENCHES := resetref
 # CI runs them at tt; `make review-corners` at every corner.
 REVIEW_CORNERS := tt
 REVIEW_RUNS    := $(addprefix review-,$(REVIEW_BENCHES))
@@ -86,8 +87,8 @@ crossings: rtl
 	  echo "$$out" | head -2 | tee -a build/crossings/summary.txt
 
 .PHONY: layout layout-png
-# The drawn core: layout/draw.py writes build/layout/skim_sink.gds and
-# build/layout/mirror_array.gds (signoff/skim_core.toml reads them).
+# The drawn cells: layout/draw.py writes build/layout/CELL.gds for the seven
+# leaves (every configuration in signoff/ reads them).
 layout:
 	$(PYTHON_EXE) layout/draw.py build/layout
 
@@ -107,7 +108,7 @@ flow:
 # The datasheet's plots (generated, committed): from the run folders that
 # `make signoff` and `make review-runs` (or review-corners) leave in build/.
 plots:
-	$(PYTHON) scripts/plots.py --signoff build/signoff --review build/review --out doc/plots
+	$(PYTHON) scripts/plots.py --signoff build/signoff --out doc/plots
 
 clean:
 	rm -rf build spec

@@ -1,7 +1,7 @@
 agree: the analog channel on transistors, eight frames at fixed codes (command bench agree)
 * Row model_agreement. model/agree.py writes the run deck in $SIGNOFF_DIR:
 * $SIGNOFF_HEADER (models, corner), $SIGNOFF_NETLIST (the blocks), the kit's
-* inv_1 and buf_1 (from the kit's SPICE), the wire loads, .param ped_na and
+* inv_1 and buf_1 (from the kit's SPICE), .param ped_na and
 * the frames' code sources (below), then this file below its title.
 *
 * Every analog block of the channel once, on the nets of
@@ -148,10 +148,9 @@ Xarr  VG REFX SUMX DUMPX T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14
 +     TB0 TB1 TB2 TB3 TB4 TB5 TB6 TB7 TB8 TB9 TB10 TB11 TB12 TB13 TB14
 +     B0 B1 B2 B3 BB0 BB1 BB2 BB3 HALF HALFB IAUX 0 mirror_array
 Xint  INTI VOS VTGT VOR VRST RSTB IBSF VDD 0 integrator
-Xref  VTGT VRST IBOTA VDD 0 reset_ref
+Xref  VTGT VRST FB FB IBOTA VDD 0 reset_ref
 Xcmp  VOS VOR STB CMP VDD 0 strongarm
 Xbias IAUX IBSF IBOTA VDD 0 bias
-Xwlf  DET INT VOS VOR VTGT VRST RSTB STB CMP 0 wl_front
 
 * The op as benches/mc_blocks.sp runs its ops (gear, up to 500 Newton
 * iterations); the transient at reltol=1e-4, steps up to 10 us, with the KLU

@@ -1,30 +1,11 @@
-comparator: StrongARM fed by the two followers; sign at +-25 mV and far out, its offset and its kick
-* The integrator block gives the followers (its reset switch held off) and
-* the strongarm compares their outputs. INT is driven through 1 kohm; the
-* target comes from 1.0 V through 10 kohm; STB comes from a kit buf_1 driven
-* by a pulse source with 5 ns edges through 1 kohm; CMP loads a kit buf_1.
-* Clock 16 kHz (P = 62.5 us, the channel's); each case has two settle cycles, the strobe
-* cycle and the decide cycle, and CMP is read at the end of the decide cycle.
-* Cases in turn, so that CMP must flip each time: +25 mV (1), -25 mV (0),
-* INT at 1.9 V (1), INT at 0.1 V (0). The step is 25 mV, over 6 sigma of the
-* offset's spread at INT in mismatch samples (sigma <= 4 mV, review F2), so
-* that a sample's sign checks test the comparator's function, not its
-* offset; each sample's own offset is printed beside them.
-* offset_mv: the INT - VTGT step at which CMP flips, by bisection over
-* +-50 mV (14 halvings, 6 uV), each run one strobe after a -50 mV strobe.
-* kick_*: at the first strobe of the sign run (INT 25 mV above VTGT), the
-* largest excursion of VTGT and of VOS from their level just before STB
-* rises, over the strobe cycle (rise) and the decide cycle (fall), and how
-* long after the edge it stays above a tenth of its peak. VTGT here has its
-* 10 kohm source and its wire alone (no DI gate, whose ~10 pF in the channel
-* shunts it): the worst case for the target.
-* cmp_dyn_ua: the supply charge of one strobe spread over a 2.1875 ms frame.
+comparator: sign, offset at INT and kick of the StrongARM with its followers
+* Prints the four sign checks, the offset referred to INT near 1.0 V (signed and
+* its magnitude), the kick on VTGT and VOS, and the charge each strobe edge
+* draws from the target source.
 * reltol=1e-5: at ngspice's 1e-3 the decision moved by mV with the time step
 * (and even flipped at +-5 mV); at 1e-5 and 1e-6 it agrees within 10 uV.
-* The kit's standard cells come with signoff sim.
 .include ../netlist/integrator.spice
 .include ../netlist/strongarm.spice
-.include ../netlist/wireload.spice
 
 .param vdd=1.8
 .param P=62.5u
@@ -60,11 +41,9 @@ Xint INT VOS VTGT VOR VRST RSTB IBSF VDD 0 integrator
 Xsa VOS VOR STB CMP VDD 0 strongarm
 * CMP's next stage: the logic's kit input buffer
 Xcbuf CMP 0 0 VDD VDD cmpo sky130_fd_sc_hd__buf_1
-* wire loads of the front end (no detector node here: DET on ground)
-Xwl 0 INT VOS VOR VTGT VRST RSTB STB CMP 0 wl_front
 
 .option method=gear reltol=1e-5
-.save v(CMP) v(INT) v(VTGT) v(VOS) v(VOR) v(STB) v(VDD) i(Vdd)
+.save v(CMP) v(INT) v(VTGT) v(VOS) v(VOR) v(STB) v(VDD) i(Vdd) i(Vtgt)
 
 .control
 set num_threads=1
@@ -125,6 +104,24 @@ echo "kick_vtgt_fall_ns = $&kick_vtgt_fall_ns"
 echo "kick_vos_mv = $&kick_vos_mv"
 echo "kick_vos_ns = $&kick_vos_ns"
 echo "kick_vos_fall_mv = $&kick_vos_fall_mv"
+* charge through the target's 10 kohm, first 1 us after each edge, each sign
+* apart: _out leaves the target source into VTGT (the column pulls VTGT
+* down), _in flows back into it (the column pushes VTGT up)
+let itg = -i(Vtgt)
+let itg_out = itg*(itg gt 0)
+let itg_in = -itg*(itg lt 0)
+meas tran qro INTEG itg_out FROM=124.99u TO=126u
+meas tran qri INTEG itg_in FROM=124.99u TO=126u
+meas tran qfo INTEG itg_out FROM=187.49u TO=188.5u
+meas tran qfi INTEG itg_in FROM=187.49u TO=188.5u
+let q_vtgt_rise_out_fc = 1e15*qro
+let q_vtgt_rise_in_fc = 1e15*qri
+let q_vtgt_fall_out_fc = 1e15*qfo
+let q_vtgt_fall_in_fc = 1e15*qfi
+echo "q_vtgt_rise_out_fc = $&q_vtgt_rise_out_fc"
+echo "q_vtgt_rise_in_fc = $&q_vtgt_rise_in_fc"
+echo "q_vtgt_fall_out_fc = $&q_vtgt_fall_out_fc"
+echo "q_vtgt_fall_in_fc = $&q_vtgt_fall_in_fc"
 * dynamic supply charge of the second strobe (strobe and decide cycles, the
 * STB buffer and the CMP load included) over the quiet current before it,
 * spread over one 35-cycle frame (2.1875 ms); the second, since before the
@@ -161,6 +158,8 @@ while $kk < 14
   set kk = $&kn
 end
 let offset_mv = 1000*($lo + $hi)/2
+let offset_abs_mv = abs(offset_mv)
 echo "offset_mv = $&offset_mv"
+echo "offset_abs_mv = $&offset_abs_mv"
 .endc
 .end

@@ -1,4 +1,4 @@
-frontend: direct-injection input and integrator: DET, DI headroom, reset, injection, follower offset, supply
+frontend: direct-injection input and integrator: DET, DI headroom, reset, injection, follower offset, supply, input flatness
 * di_input and integrator with their real neighbours: a 10 Mohm x 50/ped
 * bolometer from VBOL, VTGT from 1.0 V through 10 kohm, VRST from 1.4 V
 * through 1 kohm (stands for the reset reference), RSTB from a kit inverter
@@ -18,7 +18,6 @@ frontend: direct-injection input and integrator: DET, DI headroom, reset, inject
 .include ../netlist/di_input.spice
 .include ../netlist/integrator.spice
 .include ../netlist/strongarm.spice
-.include ../netlist/wireload.spice
 
 .param vdd=1.8
 .param ped_na=50
@@ -63,11 +62,17 @@ Xdi DET INT VTGT di_input
 Xint INT VOS VTGT VOR VRST RSTB IBSF VDD 0 integrator
 Xsa VOS VOR STB CMP VDD 0 strongarm
 Xcbuf CMP 0 0 VDD VDD cmpo sky130_fd_sc_hd__buf_1
-Xwl DET INT VOS VOR VTGT VRST RSTB STB CMP 0 wl_front
+
+* input flatness: a second input, INT2 held by a source, its own target
+Vbol2 VBOL2 0 2.3
+Rbol2 VBOL2 DET2 {10meg*50/ped_na}
+Vtg2 VTG2 0 dc 1.0 ac 0
+Vint2 INT2 0 dc 1.0
+Xdi2 DET2 INT2 VTG2 di_input
 
 .ic v(INT)={int0}
 .option method=gear reltol=1e-5
-.save v(INT) v(DET) v(VOS) v(VOR) i(Vdd)
+.save v(INT) v(DET) v(VOS) v(VOR) i(Vdd) v(DET2) i(Vint2) i(Vtg2)
 
 .control
 set num_threads=1
@@ -136,5 +141,26 @@ meas tran vdet_pin FIND v(DET) AT=29u
 meas tran vint_pin FIND v(INT) AT=29u
 let vsd_max_v = vdet_pin - vint_pin
 echo "vsd_max_v = $&vsd_max_v"
+* --- run 5: input flatness; VBOL2 = V_DET2 + 0.5 V (ped_na through R_bol), three passes
+set kk = 0
+while $kk < 3
+  op
+  let vb2 = v(det2) + 0.5
+  set vb2s = $&vb2
+  alter vbol2 dc = $vb2s
+  let kn = $kk + 1
+  set kk = $&kn
+end
+op
+let input_na = 1e9 * i(vint2)
+echo "input_na = $&input_na"
+dc vint2 0.6 1.4 0.01
+let input_change_pa = 1e12 * (vecmax(i(vint2)) - vecmin(i(vint2)))
+echo "input_change_pa = $&input_change_pa"
+* the gate's capacitance on the target: INT2 at 1.0 V, DET2 on its bolometer
+alter @vtg2[acmag] = 1
+ac lin 1 1k 1k
+let cg_vtgt_pf = -1e12 * imag(i(vtg2)) / (2 * pi * 1k)
+echo "cg_vtgt_pf = $&cg_vtgt_pf"
 .endc
 .end

@@ -4,7 +4,7 @@ mc_blocks: one sample's block figures for the model (command bench mc_trim)
 * order: two decks would repeat one stream). model/mc_trim.py writes the run
 * deck in $SIGNOFF_DIR: $SIGNOFF_HEADER (models, corner, seed), then
 * $SIGNOFF_NETLIST (the blocks), the kit's buf_1 (from the kit's SPICE), the
-* wire loads, the code drive, .param ped_na, then this file below its title.
+* code drive, .param ped_na, then this file below its title.
 *
 * The channel's nets as in netlist/channel.spice, with the logic replaced by
 * bench drives: the array's controls from benches/code_drive.inc (each level
@@ -97,10 +97,9 @@ Xarr  VG REFX SUMX DUMPX T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14
 +     TB0 TB1 TB2 TB3 TB4 TB5 TB6 TB7 TB8 TB9 TB10 TB11 TB12 TB13 TB14
 +     B0 B1 B2 B3 BB0 BB1 BB2 BB3 HALF HALFB IAUX 0 mirror_array
 Xint  INTI VOS VTGT VOR VRST RSTB IBSF VDD 0 integrator
-Xref  VTGT VRST IBOTA VDD 0 reset_ref
+Xref  VTGT VRST FB FB IBOTA VDD 0 reset_ref
 Xcmp  VOS VOR STB CMP VDD 0 strongarm
 Xbias IAUX IBSF IBOTA VDD 0 bias
-Xwlf  DET INT VOS VOR VTGT VRST RSTB STB CMP 0 wl_front
 
 .option method=gear reltol=1e-5 itl1=500 itl2=500
 

@@ -12,9 +12,9 @@ noise: .noise of the skim path and of the input at INT, and of the reset level, 
 * On INT: the skim (Xsink and Xarr, the drawn cells, at the trimmed code,
 * the half-LSB on), the DI input Xdi with its bolometer (Rbol = 10 Mohm x
 * 50/ped from VBOL, Johnson noise at the corner's temperature in .noise), the
-* target VTGT from 1.0 V through its 10 kohm (Rtgt), the integrator Xint
-* (C_int, the reset switch off, the signal follower's gate) and the front's
-* estimated wire loads (wl_front; the drawn core brings its own wiring).
+* target VTGT from 1.0 V through its 10 kohm (Rtgt) and the integrator Xint
+* (C_int, the reset switch off, the signal follower's gate); each block
+* brings its own wiring where it is drawn.
 * The reference: the bench's 50 nA with 1 Gohm || 2 pF into D (IREF). The
 * current source is noiseless in ngspice: the model adds its 2qI through the
 * transfer |H_ref| from D to the skim, from the AC run below (Iref ac 1).
@@ -35,7 +35,7 @@ noise: .noise of the skim path and of the input at INT, and of the reset level, 
 * 42 + code/16 + 1/32 nA times the array's ratio to IREF, and the search
 * makes it ~55 nA + 0.40 V x C / 2 ms: runs for commit 7b53daf (extracted core)
 * found 224 at tt, 227 at slow_cold, 220 at fast_hot, inside the 214-228
-* that the plan expects at 55 nA. INT held at 1.0 V sets the skim of the
+* that a 55 nA pedestal needs over the corners. INT held at 1.0 V sets the skim of the
 * frame's end; over the frame INT runs 1.4 -> 1.0 V, which moves the skim
 * by the flatness row's < 250 pA, 0.5% of the current, 0.2% of its shot noise.
 *
@@ -73,7 +73,6 @@ noise: .noise of the skim path and of the input at INT, and of the reset level, 
 .include ../netlist/integrator.spice
 .include ../netlist/reset_ref.spice
 .include ../netlist/bias.spice
-.include ../netlist/wireload.spice
 .include code_drive.inc
 
 .param ped_na=55
@@ -119,9 +118,6 @@ Vrstb RSTB 0 {vdd}
 Vrsta VRST 0 1.4
 Ibsf VDD IBSF 0.25u
 Xint INT VOS VTGT VOR VRST RSTB IBSF VDD 0 integrator
-Xwl DET INT VOS VOR VTGT VRST RSTB STB CMP 0 wl_front
-Rstb STB 0 1G
-Rcmp CMP 0 1G
 
 * ---------------------------------------------------------------- circuit R
 Vtgtr vtgtr_s 0 dc 1.0 ac 1
@@ -129,14 +125,10 @@ Rtgtr vtgtr_s VTGT_R 10k
 Iauxr IAUX_R 0 10n
 Rauxr IAUX_R 0 1G
 XbiasR IAUX_R IBSF_R IBOTA_R VDD 0 bias
-XrefR VTGT_R VRST_R IBOTA_R VDD 0 reset_ref
+XrefR VTGT_R VRST_R FB_R FB_R IBOTA_R VDD 0 reset_ref
 * reset on: RSTB_R low, the switch joins INT_R to VRST_R
 VrstbR RSTB_R 0 0
 XintR INT_R VOS_R VTGT_R VOR_R VRST_R RSTB_R IBSF_R VDD 0 integrator
-XwlR DET_R INT_R VOS_R VOR_R VTGT_R VRST_R RSTB_R STB_R CMP_R 0 wl_front
-RdetR DET_R 0 1G
-RstbR STB_R 0 1G
-RcmpR CMP_R 0 1G
 
 .control
 set num_threads=1

@@ -1,19 +1,12 @@
 resetref: the reset reference recovering the 2 pF node in three short frames
-* Frames of 250 us (the channel's are 2.19 ms; only the reset's 62.5 us and
-* the idle level before it matter here). A kit inverter drives the reset
-* switch's gate RSTB low for 62.5 us at the start of each frame; before the
-* three resets the 2 pF node INT is held at 0 V, at 1.95 V and at 0 V again
-* by bench pull-down and pull-up devices that open 10 us before the reset.
-* Figures: VRST's idle level (before the first reset, where the bench is
-* quiet), the time from the switch closing until INT stays within 1 mV of
-* that level (worst of the three; 999 if a reset ends outside it), VRST's largest
-* dip and rise, INT's spread after the three resets, the largest kick on
-* VTGT, the bias mirror's V_SG and output V_SD, its two output currents
-* into their loads, and the block's supply current.
+* VRST's idle level, settling of INT to 1 mV of it after resets from 0 V,
+* 1.95 V and 0 V (999 if a reset ends outside it), VRST's dip and rise, INT's
+* spread, the kick on VTGT, the bias mirror's V_SG, V_SD and currents, and
+* the block's supply current. Frames of 250 us: only the reset's 62.5 us and
+* the idle level before it matter here.
 
 .include ../netlist/bias.spice
 .include ../netlist/reset_ref.spice
-.include ../netlist/wireload.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 Vdd VDD 0 {vdd}
@@ -37,9 +30,9 @@ XFD5 ibsf_l ibsf_l 0 0 sky130_fd_pr__nfet_01v8 W=2 L=3 as=0.58 ad=0.58 ps=4.58 p
 * IBOTA's load is the block's own NMOS diode, through an ammeter
 Vibota IBOTA ibota_r 0
 
-* the block, its supply through an ammeter
+* the block, its supply through an ammeter, its FBO and FBI joined as above it
 Viota VDD VDDO 0
-XR VTGT VRST ibota_r VDDO 0 reset_ref
+XR VTGT VRST FB FB ibota_r VDDO 0 reset_ref
 
 * reset control: RST (high = reset) through 1 kohm, 5 ns edges, into the
 * kit inverter whose output RSTB drives the reset switch's gate
@@ -62,14 +55,6 @@ R195 v195_src V195 1k
 Vpu pu_src 0 pwl(0 1.95 150u 1.95 150.005u 0 260u 0 260.005u 1.95)
 Rpu pu_src PUG 1k
 XPU INT PUG V195 V195 sky130_fd_pr__pfet_01v8 W=0.42 L=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-
-* wire loads of the front end; nets not in this bench on their own dummies
-XWL DET INT VOS VOR VTGT VRST RSTB STB CMP 0 wl_front
-Rdet DET 0 1G
-Rvos VOS 0 1G
-Rvor VOR 0 1G
-Rstb STB 0 1G
-Rcmp CMP 0 1G
 
 .option method=gear reltol=1e-4
 .save v(VRST) v(INT) v(RSTB) v(VTGT) v(IAUX) v(IBOTA) v(ibsf_l) v(VDD) i(Viota) i(Vibsf) i(Vibota)

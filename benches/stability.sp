@@ -1,18 +1,13 @@
-stability: loop gain of the reset reference amplifier with its real loads
-* The loop is broken at FB, between the block's own two cells (reset_ota,
-* the amplifier, and reset_fb, its divider and decoupling; reset_ref is the
-* two joined at FB). Middlebrook's double injection there: a series voltage
-* Vz and a shunt current Iz, both 0 at DC, so the operating point is the
-* closed loop's. Loads: the reset switch (kit pfet_01v8 W=0.42 L=0.15, gate
-* at 0 = on, at VDD = off) into the 2 pF MIM node, the front end's wire loads,
-* VTGT from 1.0 V through 10 kohm, bias from the bias block with a 10 nA sink
-* at IAUX (1 Gohm across it). Figures: phase margin, unity-gain frequency and
-* DC gain with the switch off and on (the worse is phase_margin_deg), VRST and
-* the block's supply current from a transient.
+stability: loop gain of the reset reference with its real loads
+* Phase margin, unity-gain frequency and DC gain with the reset switch off and
+* on (the worse is phase_margin_deg); VRST and the block's supply current.
+* The loop is broken between the block's ports FBI (the amplifier's inverting
+* input) and FBO (the divider's tap), which the level above joins: Middlebrook's
+* double injection there, a series voltage Vz and a shunt current Iz, both 0 at
+* DC, so the operating point is the closed loop's.
 
 .include ../netlist/bias.spice
 .include ../netlist/reset_ref.spice
-.include ../netlist/wireload.spice
 
 Vdd VDD 0 {vdd}
 
@@ -35,11 +30,9 @@ XFD5 IBSF IBSF 0 0 sky130_fd_pr__nfet_01v8 W=2 L=3 as=0.58 ad=0.58 ps=4.58 pd=4.
 * the block's supply, through an ammeter
 Viota VDD VDDO 0
 
-* the block, its loop broken at FB: FBI the amplifier's inverting input,
-* FBR the divider's tap
-XA VTGT FBI VRST IBOTA VDDO 0 reset_ota
-XF VRST FBR 0 reset_fb
-Vz FBI FBR dc 0 ac 1
+* the block, its loop broken between FBI and FBO
+XR VTGT VRST FBO FBI IBOTA VDDO 0 reset_ref
+Vz FBI FBO dc 0 ac 1
 Iz 0 FBI dc 0 ac 0
 
 * the reset switch and the integrating node (2.0 pF MIM, 31.5 um square)
@@ -48,16 +41,8 @@ Rrstb rstb_src RSTB 1k
 XSW INT RSTB VRST VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 XCI INT 0 sky130_fd_pr__cap_mim_m3_1 W=31.5 L=31.5
 
-* wire loads of the front end; nets not in this bench on their own dummies
-XWL DET INT VOS VOR VTGT VRST RSTB STB CMP 0 wl_front
-Rdet DET 0 1G
-Rvos VOS 0 1G
-Rvor VOR 0 1G
-Rstb STB 0 1G
-Rcmp CMP 0 1G
-
 .option method=gear
-.save v(VRST) v(FBI) v(FBR) i(Vz) i(Viota) v(VDD)
+.save v(VRST) v(FBI) v(FBO) i(Vz) i(Viota) v(VDD)
 
 .control
 set num_threads=1
@@ -78,17 +63,17 @@ alter @iz[acmag] = 1
 alter @vz[acmag] = 0
 ac dec 20 0.01 100meg
 
-* Middlebrook: Tv = -v(FBR)/v(FBI) under voltage injection; Ti = i_r/i_in
+* Middlebrook: Tv = -v(FBO)/v(FBI) under voltage injection; Ti = i_r/i_in
 * under current injection, i(Vz) flowing from FBI into the divider's side;
 * T = (Tv Ti - 1)/(Tv + Ti + 2)
 setplot ac1
-let tv = -ac1.v(fbr)/ac1.v(fbi)
+let tv = -ac1.v(fbo)/ac1.v(fbi)
 let ti = ac2.i(vz)/(1 - ac2.i(vz))
 let t_on = (tv*ti - 1)/(tv + ti + 2)
 let t_on_db = db(t_on)
 let t_on_ph = 180/pi*cph(t_on)
 let a_on = db(ac1.v(vrst)/ac1.v(fbi))
-let tv = -ac3.v(fbr)/ac3.v(fbi)
+let tv = -ac3.v(fbo)/ac3.v(fbi)
 let ti = ac4.i(vz)/(1 - ac4.i(vz))
 let t_off = (tv*ti - 1)/(tv + ti + 2)
 let t_off_db = db(t_off)

@@ -5,9 +5,6 @@ from prims import (
     mos, stack, vwire)
 
 
-# ==========================================================================
-# mirror_array
-#
 # The common-centroid grid of netlist/mirror_array.spice, written out: 5 rows
 # x 27 columns of units, each unit a column of its three series pieces
 # (W 1.42, L 19, channel vertical: drain at the top, source at the bottom),
@@ -21,19 +18,22 @@ from prims import (
 GRID_TABLE = """
 r0  A   F   R   R   F   R   F   R   R   F   R  S1  Ha B1a  Ta  S3   F   R   R   F   R   F   R   R   F   R   A
 r1  A   F   R   R   F   F   R   R   F   R B3a U10  U6  U2  U8 U12 B2a   F   R   F   F   R   R   F   F   R   A
-r2  A   R   F   F   R   R   F   F   R B0a U14  U4  U0  LR  U1  U5  LR B0b   R   F   F   R   R   F   F   R   A
+r2  A   R   F   F   R   R   F   F   R B0a U14  U4  U0  LR  U1  U5 LR3 B0b   R   F   F   R   R   F   F   R   A
 r3  A   R   F   F   R   R   F   F   R   F B2b U13  U9  U3  U7 U11 B3b   R   F   R   R   F   F   R   R   F   A
-r4  A   R   F   R   R   F   R   F   R   R   F  S4  Tb B1b  Hb  S2   R   F   R   R   F   R   F   R   R   F   A
+r4  A   R   F   R   R   F   R   F   R   R   F  S4  LU B1b  Hb  S2   R   F   R   R   F   R   F   R   R   F   A
 """
 
-# Ladder units (drain, source), as in the netlist's M-2M divider.
+# Ladder units (drain, source), as in the netlist's M-2M divider. b3's shunt
+# hangs on its own root NR3 (LR3: three pieces in parallel), the rest of the
+# ladder on NL0 (the centre slot's two pieces and the unit LU); the
+# termination Ta is one unit.
 LADDER = {
-    "B3a": ("M3", "NL0"), "B3b": ("NB3", "M3"), "S1": ("N2", "NL0"),
+    "B3a": ("M3", "NR3"), "B3b": ("NB3", "M3"), "S1": ("N2", "NL0"),
     "B2a": ("M2", "N2"), "B2b": ("NB2", "M2"), "S2": ("N3", "N2"),
     "B1a": ("M1", "N3"), "B1b": ("NB1", "M1"), "S3": ("N4", "N3"),
     "B0a": ("M0", "N4"), "B0b": ("NB0", "M0"), "S4": ("N5", "N4"),
-    "Ha": ("MH", "N5"), "Hb": ("NH", "MH"), "Ta": ("MT", "N5"),
-    "Tb": ("DUMPX", "MT"),
+    "Ha": ("MH", "N5"), "Hb": ("NH", "MH"), "Ta": ("DUMPX", "N5"),
+    "LU": ("NL0", "VSS"),
 }
 LEG_DRAIN = {"R": "REFX", "F": "SUMX", "A": "IAUX"}
 
@@ -96,8 +96,8 @@ def draw():
         if tag == "LR" and c == 13:
             # centre slot: the inner dummy piece, then two root pieces
             plans[(r, c)] = (["VSS", "VSS", "NL0", "VSS"], ["VSS", "VG", "VG"], "unit")
-        elif tag == "LR":
-            plans[(r, c)] = (["VSS", "NL0", "VSS", "NL0"], ["VG", "VG", "VG"], "unit")
+        elif tag == "LR3":
+            plans[(r, c)] = (["VSS", "NR3", "VSS", "NR3"], ["VG", "VG", "VG"], "unit")
         else:
             sdn, gn = slot_plan(tag)
             plans[(r, c)] = (sdn, gn, "unit")

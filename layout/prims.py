@@ -340,3 +340,231 @@ def mim(d, x0, y0, w, l):
     cut_array(d, "via3", 0.2, 0.8, x0 + 0.3, y0 + 0.3, x0 + w - 0.3, y0 + l - 0.3)
     m4 = d.box("met4", x0 + 0.2, y0 + 0.2, x0 + w - 0.2, y0 + l - 0.2)
     return m3, m4
+
+
+def stack_once(d, x, y, lo, hi):
+    """stack, once a place: two stubs of one net may meet at one via."""
+    done = d.__dict__.setdefault("stacks_drawn", set())
+    k = (round(x, 3), round(y, 3), lo, hi)
+    if k not in done:
+        done.add(k)
+        stack(d, x, y, lo, hi)
+
+
+# --------------------------------------------------------------------------
+# Rows and channels (strongarm, bias).
+#
+# Every device but the input quad is one finger with its channel vertical,
+# placed in a row of devices of one type over a tap rail (ntap on VDD in an
+# n-well, ptap on VSS). A row faces a routing channel: the terminal nearest
+# the channel (the "near" one) rises straight into it in met1, the gate's
+# met1 rises from its poly contact beside the diffusion, and a terminal on
+# the rail side (the "far" one) goes to the rail in li, or, if it is a
+# signal, round the device's side in met1. In the channel each net has a met2
+# track; a net that several channels share has a met3 trunk at the cell's
+# side. A dummy has all its terminals on the rail in li.
+
+PSP = 0.235          # poly contact from the diffusion (licon.9 + psdm: both kinds)
+GAP = 1.35           # diffusion to diffusion in a row: side stub, gate stub
+TRK = 0.6            # met2 track pitch in a channel
+RAIL_H = 0.5         # tap rail height
+RAIL_GAP = 0.4       # diffusion to rail tap
+SIDE = 0.4           # side stub from the diffusion edge
+
+
+class Dev:
+    """One finger: near/gate/far nets, flip puts the gate contact right."""
+
+    def __init__(self, name, kind, w, l, near, gate, far, flip=False):
+        self.name, self.kind, self.w, self.l = name, kind, w, l
+        self.near, self.gate, self.far, self.flip = near, gate, far, flip
+        self.x0 = None
+        self.dummy = near == gate == far
+
+    def gate_x(self):
+        c = PSP + 0.085
+        return self.x0 + self.w + c if self.flip else self.x0 - c
+
+    def near_x(self):
+        # one place for every width, on the gate's side, so that an N and a
+        # P device of one column meet their shared nets at one x
+        return self.x0 + self.w - 0.21 if self.flip else self.x0 + 0.21
+
+    def far_x(self):
+        return self.x0 + 0.21 if self.flip else self.x0 + self.w - 0.21
+
+    def side_x(self):
+        return self.x0 - SIDE if self.flip else self.x0 + self.w + SIDE
+
+    def stubs(self, rail):
+        """(net, x) of the met1 stubs into the channel."""
+        if self.dummy:
+            return []
+        out = [(self.gate, self.gate_x()), (self.near, self.near_x())]
+        if self.far != rail:
+            out.append((self.far, self.side_x()))
+        return out
+
+
+def place_row(devs, xc, gap=GAP):
+    """Place devices left to right, centred on xc; returns (x_left, x_right)."""
+    tot = sum(dv.w for dv in devs) + gap * (len(devs) - 1)
+    x = xc - tot / 2
+    for dv in devs:
+        dv.x0 = x
+        x += dv.w + gap
+    return devs[0].x0, devs[-1].x0 + devs[-1].w
+
+
+def row_height(devs):
+    return max(2 * 0.4 + dv.l for dv in devs)
+
+
+def gate_contact(d, dv, gy1, gy2):
+    """Poly contact beside one gate (a padded head under 0.27 um of length),
+    li over it, an mcon; returns the mcon's centre."""
+    gx = dv.gate_x()
+    gc = (gy1 + gy2) / 2
+    if dv.l < 0.27:
+        # head: licon 0.17 with 0.08 of poly round it, 0.075 from the diffusion
+        x1, x2 = gx - 0.165, gx + 0.165
+        if dv.flip:
+            x1 = max(x1, dv.x0 + dv.w + 0.075)
+        else:
+            x2 = min(x2, dv.x0 - 0.075)
+        d.box("poly", x1, gc - 0.165, x2, gc + 0.165)
+        d.box("licon", gx - 0.085, gc - 0.085, gx + 0.085, gc + 0.085)
+        d.box("npc", gx - 0.185, gc - 0.185, gx + 0.185, gc + 0.185)
+        d.box("li", gx - 0.085, gc - 0.165, gx + 0.085, gc + 0.165)
+    else:
+        gate_contacts(d, dv.x0, dv.w, [(gy1, gy2)], side="r" if dv.flip else "l", kind="p")
+    if not dv.dummy:
+        d.box("mcon", gx - 0.085, gc - 0.085, gx + 0.085, gc + 0.085)
+    return gx, gc
+
+
+def draw_row(d, devs, orient, yedge, rail, ystub):
+    """Draw a row. orient "up": diffusion bottoms at yedge, rail below,
+    channel above; "down": tops at yedge, rail above, channel below. ystub:
+    net -> {x: track y}. Returns the rail box."""
+    h = row_height(devs)
+    for dv in devs:
+        hd = 2 * 0.4 + dv.l
+        y0 = yedge if orient == "up" else yedge - hd
+        ext = PSP + 0.17 + 0.08
+        gl, gr = (0.13, ext) if dv.flip else (ext, 0.13)
+        m = mos(d, dv.x0, y0, dv.w, dv.l, 1, kind=dv.kind, gl=gl, gr=gr, mcon_sd=False)
+        (g1, g2) = m["gate"][0]
+        (yb, lib), (yt, lit) = m["sd"]
+        near_y, far_y = (yt, yb) if orient == "up" else (yb, yt)
+        far_li = lib if orient == "up" else lit
+        near_li = lit if orient == "up" else lib
+        gx, gc = gate_contact(d, dv, g1, g2)
+        if dv.dummy:
+            # gate, both terminals and the rail joined in li
+            ry = yedge - RAIL_GAP - 0.1 if orient == "up" else yedge + RAIL_GAP + 0.1
+            d.box("li", gx - 0.085, min(ry, near_y), gx + 0.085, max(ry, near_y))
+            for li in (far_li, near_li):
+                d.box("li", min(gx - 0.085, li[0]), li[1], max(gx + 0.085, li[2]), li[3])
+            continue
+        sgn = 1 if orient == "up" else -1
+        # gate stub
+        ty = ystub[dv.gate][round(gx, 3)]
+        vwire(d, "met1", gx, gc - sgn * 0.06, ty)
+        stack_once(d, gx, ty, "met1", "met2")
+        # near terminal
+        xn = dv.near_x()
+        d.box("mcon", xn - 0.085, near_y - 0.085, xn + 0.085, near_y + 0.085)
+        ty = ystub[dv.near][round(xn, 3)]
+        vwire(d, "met1", xn, near_y - sgn * 0.06, ty)
+        stack_once(d, xn, ty, "met1", "met2")
+        # far terminal: li to the rail, or met1 round the side
+        if dv.far == rail:
+            ry = yedge - RAIL_GAP - 0.2 if orient == "up" else yedge + RAIL_GAP + 0.2
+            d.box("li", far_li[0], min(ry, far_y), far_li[2], max(ry, far_y))
+        else:
+            xs = dv.side_x()
+            xn = dv.far_x()
+            d.box("mcon", xn - 0.085, far_y - 0.085, xn + 0.085, far_y + 0.085)
+            d.box("met1", xn - 0.115, far_y - 0.145, xn + 0.115, far_y + 0.145)
+            hwire(d, "met1", xn, xs, far_y)
+            ty = ystub[dv.far][round(xs, 3)]
+            vwire(d, "met1", xs, far_y, ty)
+            stack_once(d, xs, ty, "met1", "met2")
+    return h
+
+
+def draw_rail(d, kind, x1, x2, y1):
+    """A tap rail (y1 .. y1 + RAIL_H) with li and a met1 strip; returns the
+    met1 strip's centre y."""
+    y2 = y1 + RAIL_H
+    d.box("tap", x1, y1, x2, y2)
+    d.box("nsdm" if kind == "n" else "psdm", x1 - 0.125, y1 - 0.125, x2 + 0.125, y2 + 0.125)
+    cut_array(d, "licon", 0.17, 0.19, x1 + 0.12, y1 + 0.12, x2 - 0.12, y2 - 0.12)
+    d.box("li", x1, y1, x2, y2)
+    li_m1_strip(d, x1 + 0.1, y1 + 0.165, x2 - 0.1, y2 - 0.165)
+    return (y1 + y2) / 2
+
+
+def route_channel(stubs_b, stubs_t, ends, order):
+    """Check a channel's met2 track order and return it. stubs_b/_t: (net,
+    x) rising from below / falling from above; ends: net -> extra x's the
+    track must reach (trunks, risers). order: the tracks from the bottom,
+    each "NET", "NET+NET" (sharing a track) or "shield", written by hand; a
+    stub from below near a stub from above of another net needs the lower
+    net's track below. Returns (net -> track, n tracks, net -> (lo, hi),
+    shield tracks)."""
+    span = {}
+    for n, x in stubs_b + stubs_t:
+        span.setdefault(n, []).append(x)
+    for n, xs in ends.items():
+        if n in span:
+            span[n] += xs
+    below = {n: set() for n in span}
+    for nb, xb in stubs_b:
+        for nt, xt in stubs_t:
+            if nb != nt and abs(xb - xt) < 0.47:
+                below[nt].add(nb)
+    iv = {n: (min(xs), max(xs)) for n, xs in span.items()}
+    track, shields = {}, []
+    for i, grp in enumerate(order):
+        if grp == "shield":
+            shields.append(i)
+            continue
+        last = None
+        for n in sorted(grp.split("+"), key=lambda n: iv[n][0]):
+            if last is not None and iv[n][0] <= last + 0.8:
+                raise RuntimeError(f"channel: {grp} overlap")
+            track[n] = i
+            last = iv[n][1]
+    if set(track) != set(iv):
+        raise RuntimeError("channel: order misses " + " ".join(set(iv) - set(track)))
+    for n in iv:
+        for a in below[n]:
+            if track[a] >= track[n]:
+                raise RuntimeError(f"channel: {a} must lie below {n}")
+    return track, max(list(track.values()) + shields) + 1, iv, shields
+
+
+def channel_geometry(d, stubs_b, stubs_t, ends, ybot, xvss, order):
+    """Route a channel starting at ybot and draw its met2 tracks; a shield
+    track runs the channel's width to the VSS trunk at xvss. Returns
+    (ystub: net -> {x: y}, track y per net, shield y's, channel top)."""
+    track, nt, iv, shields = route_channel(stubs_b, stubs_t, ends, order)
+    ty = {n: ybot + 0.5 + TRK * t for n, t in track.items()}
+    ystub = {}
+    for n, x in stubs_b + stubs_t:
+        ystub.setdefault(n, {})[round(x, 3)] = ty[n]
+    for n, (lo, hi) in iv.items():
+        hwire(d, "met2", lo, hi, ty[n])
+    lo = min([v[0] for v in iv.values()] + [xvss]) - 0.3
+    hi = max(v[1] for v in iv.values()) + 0.3
+    ysh = [ybot + 0.5 + TRK * t for t in shields]
+    for ys in ysh:
+        hwire(d, "met2", lo, hi, ys)
+    return ystub, ty, ysh, ybot + 0.5 + TRK * (nt - 1) + 0.5
+
+
+def fill_ystub(ystub, extra):
+    for n, dct in extra.items():
+        ystub.setdefault(n, {}).update(dct)

@@ -5,9 +5,6 @@ from prims import (
     mim, mos, native_nfet, ntap, ptap, res_high_po, stack, vwire)
 
 
-# ==========================================================================
-# skim_sink
-#
 # Under one MIM plate (C_D, 80 x 80 um: its met3 bottom plate on VSS shields
 # everything beneath from the D plate above it):
 #   left   the SBC tops in one stack: output (TO) and reference (TR) tops
@@ -101,10 +98,10 @@ def draw():
     ptap(d, xtap, m["box"][1], xtap + 0.3, m["box"][3])
     ptap(d, xr - 1.6, m["box"][1], xr - 1.3, m["box"][3])     # LU.2, left side
 
-    # the follower's tail XRT: 9 strips of 33.89 um (305 um), bottom end VSS
+    # the follower's tail XRT: 6 strips of 33.89 um (203 um), bottom end VSS
     # (li to a p+ tap), top end VG
     xres = 66.0
-    r0, r1 = res_high_po(d, xres, 8.2, 9, 33.89, pitch=1.0)   # 9 x 33.89 = 305.0
+    r0, r1 = res_high_po(d, xres, 8.2, 6, 33.89, pitch=1.0)   # 6 x 33.89 = 203.3
     d.box("li", xtap + 0.1, r0[1] - 0.085, r0[0] + 0.1, r0[1] + 0.085)
     stack(d, r1[0], r1[1], "li", "met1")
     vwire(d, "met1", r1[0], r1[1], Y_VG)

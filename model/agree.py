@@ -1,39 +1,4 @@
-"""Command bench agree: the model's residual-versus-code curve against the
-channel's transistors, at one corner (row model_agreement).
-
-signoff runs this once for each corner, in the project's root, with
-SIGNOFF_DIR, SIGNOFF_HEADER (models, corner), SIGNOFF_NETLIST (the leaf
-blocks) and SIGNOFF_CORNER set.
-
-1. The block figures at the corner, nominal (no mismatch sample): the deck of
-   bench mc_trim (benches/mc_blocks.sp through model/mc_trim.py's
-   write_deck) at the nominal 50 nA pedestal, read by model/blocks.py.
-2. The codes: the model's own search and run frame (model/channel.py) give
-   the trimmed code; the frames run codes trimmed-4 .. trimmed+3 with the
-   half-LSB leg on (the run frame's state), whose end voltages lie inside
-   the 0.6-1.4 V window: one step moves the end by 40-56 mV over the
-   corners, less than 62.5 pA x T / C since the DI's output conductance
-   (~0.23 nA/V at tt) takes part of it back as the node moves.
-3. The frames on transistors: benches/agree.sp, eight frames of 35 cycles in
-   one transient, the code stepped at each frame's reset through the kit
-   cells, V(INT) read 2.000 ms after the reset switch opens.
-4. The model's end voltage for each frame under the frame's own conditions:
-   the code and half-LSB state the array's pins carried, the same pedestal
-   (R_bol and its rail set from V_DET exactly as the block deck sets them),
-   V_rst read from the run (VRST just before the switch opens) and the run's
-   integration time (switch opening to the reading), integrated over V(INT):
-       C(V) dV/dt = I_det(V) - I_skim(code, half, V) - I_int(V)
-   (model/channel.py's v_end on model/blocks.py's currents and C(V)).
-
-Prints, as `name = value`: max_diff_mv (the largest |V_end transistor -
-V_end model| over the frames; the residuals V_end - 1.0 V differ by the same),
-worst_code, max_diff_own_mv (for information: the model alone, as bench
-mc_trim uses it, with the block deck's own V_rst and 32 cycles), code_trim,
-and for each frame n: frameN_code, frameN_tr_v,
-frameN_model_v, frameN_diff_mv; the CPU time of each deck. Exits non-zero
-when ngspice fails, a figure is missing or garbled, a frame ends outside the
-window, or the model can't run.
-"""
+"""Command bench agree: the model's end voltages against eight transistor frames (row model_agreement)."""
 
 import math
 import os
@@ -129,7 +94,6 @@ def write_frames_deck(run_dir, header, netlist, ped_na, schedule):
         f".include {header}",
         f".include {netlist}",
         mc_trim.kit_cells(KIT_CELLS),
-        f".include {ROOT / 'netlist/wireload.spice'}",
         f".param ped_na={ped_na:.9g}",
         code_sources(schedule),
         body,

@@ -1,30 +1,4 @@
-"""One sample's block figures, as benches/mc_blocks.sp echoes them in its
-log, and the node's currents and capacitance built from them (the terms of
-model/channel.py).
-
-Lines of the log:
-  fig NAME VALUE                 vrst_v, vdet_v, vint_rst_v, offset_mv
-  strobe MID CMP                 the bisection's strobes (INT - VTGT, V(CMP))
-  leg CODE HALF ISKIM            the skim at INT = 1.0 V (A)
-  sw CODE V ISKIM IDET IINT      codes 0 and 255 at V(INT) = 0.6, 1.0, 1.4 V:
-                                 the skim, the detector current and the
-                                 integrator's (A)
-  cac V C                        the node's capacitance at V(INT) = V (F)
-Outside the window (0.6-1.4 V) the currents are held at its ends' values: a
-frame that ends out there is far from the target and only its decision is
-used (the DI's fall near V_DET and the sink's below ~0.2 V are not in it).
-
-The skim at any code and V(INT) (model/channel.py):
-  I_skim(code, h, V) = L(code, h) + dI_0(V) + (dI_255(V) - dI_0(V)) f(code)
-  L(16u + sum b_k 2^k, h) = I(16u) + sum_k b_k (I(128 + 2^k) - I(128))
-                            + h (I(128, half on) - I(128))
-  dI_c(V) = I_sw(c, V) - I_sw(c, 1.0),  f(code) = (L(code, 0) - L(0, 0)) / (L(255, 0) - L(0, 0))
-i.e. the legs at 1.0 V, and their dependence on V(INT) (the output top's and
-the legs' output resistance) taken between its two ends in proportion to the
-switched current.
-
-Anything missing, garbled or implausible raises BlockError.
-"""
+"""One sample's block figures from benches/mc_blocks.sp's log, and the node's currents and C(V) built from them."""
 
 import math
 import re

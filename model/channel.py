@@ -1,25 +1,4 @@
-"""The channel's equations: the integrating node over one frame, the
-successive-approximation search of rtl/skim_ctrl.sv, and the error after trim.
-
-Over one frame the node INT starts at V_rst when the reset switch opens and
-integrates for T = 32 clock cycles (2.000 ms) until the strobe:
-
-    C(V) dV/dt = I_det(V) - I_skim(code, half, V) - I_int(V),   V(0) = V_rst
-
-I_det is the detector current out of the direct-injection input, I_skim the
-skim into the sink's output top, I_int what the integrator takes (reset switch
-leakage, follower gate), C(V) the whole node's small-signal capacitance (dQ =
-C(V) dV, so the equation holds with C varying along V). The currents come
-from one sample's block runs at the corner (model/blocks.py: the skim from the
-legs at 1.0 V and its dependence on V(INT)).
-
-The comparator decides CMP = 1 when V_end > V_target + offset (offset
-referred to INT, followers included). The search (rtl/skim_ctrl.sv) starts at
-code 128 with the half-LSB leg off, tries bits 7..0 MSB first and keeps a
-trial bit on CMP = 1 (the node ended above the target: too little skim). The
-run frame applies the kept code with the half-LSB leg on, and the error after
-trim is |V_end(code, half on) - V_target|.
-"""
+"""The channel's equations: the integrating node over one frame, the search, and the error after trim."""
 
 import numpy as np
 from scipy.integrate import solve_ivp

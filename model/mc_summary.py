@@ -1,10 +1,6 @@
-"""Summary of an mc_trim run: yield, the error's distribution and the worst
-samples, from the samples' logs in a `signoff sim ... mc_trim --out DIR` folder.
+"""Summary of an mc_trim run folder: yield, the error's spread and the worst samples.
 
     python3 model/mc_summary.py build/mm/mc_trim_sc
-
-It reads each sample's command.log (the figures that model/mc_trim.py
-printed) and fails on a sample whose figures are missing or garbled.
 """
 
 import re

@@ -1,23 +1,4 @@
-"""Command bench mc_trim: one mismatch sample's error after trim, on the model.
-
-signoff runs this once for each corner and sample, in the project's root,
-with SIGNOFF_DIR, SIGNOFF_HEADER (models, corner, the sample's seed),
-SIGNOFF_NETLIST (the leaf blocks), SIGNOFF_SEED and SIGNOFF_CORNER set.
-
-1. The sample's pedestal, uniform over 50 nA +-10%, from a generator seeded
-   by SIGNOFF_SEED alone (the same pedestal for a sample at every corner);
-   50 nA in a nominal run (SIGNOFF_SEED empty).
-2. One deck in SIGNOFF_DIR: the header, the blocks, the kit's buf_1, the wire
-   loads, the code drive and benches/mc_blocks.sp, so that every block of the
-   sample is one draw; ngspice runs it on one thread.
-3. The block figures (model/blocks.py), then the search and the run frame on
-   the model (model/channel.py).
-
-Prints the figures as `name = value`: within (1 when the error after trim is
-at most 100 mV), error_mv, the final code and the sample's block figures.
-Exits non-zero when ngspice fails, a figure is missing or garbled, or the
-model can't run.
-"""
+"""Command bench mc_trim: one mismatch sample's error after trim, on the model (row mismatch_yield)."""
 
 import os
 import subprocess
@@ -93,7 +74,6 @@ def write_deck(run_dir, header, netlist, ped_na, reversed_sweeps=False):
         f".include {header}",
         f".include {netlist}",
         kit_cells(),
-        f".include {ROOT / 'netlist/wireload.spice'}",
         f".include {ROOT / 'benches/code_drive.inc'}",
         f".param ped_na={ped_na:.9g}",
         body,

@@ -1,68 +1,5 @@
-* mirror_array: bottom halves of the skimming sink's self-biased cascodes.
-*
-* Identical nfet_01v8 units on the gate line VG, each a series chain of three
-* pieces W = 1.42 um, L = 19 um (the card's last bin ends at L = 20.2 um, so a
-* longer device has to be a chain): unit W/L = 1.42/57 = 1/40.1 (<= 1/40, so
-* a top of 100 x the bottoms' W/L stays buildable), gate area 80.9 um2 (the
-* mismatch and flicker floor of the plan's first cut). Legs:
-*   ref    50 units  drain REFX (the reference SBC: 50 nA from IREF)
-*   fixed  42 units  drain SUMX (42 nA, always skimmed)
-*   U0-U14 15 units  1 nA each, steered at the drain by an NMOS pair:
-*                    T_i = 1 -> SUMX, TB_i = 1 -> DUMPX (upper nibble, unary)
-*   ladder 16 units  an M-2M divider of one unit's 1 nA: B3..B0 = 500, 250,
-*                    125, 62.5 pA and HALF = 31.25 pA, each steered like a
-*                    unary leg; the ladder's last 31.25 pA always goes to DUMPX
-*   aux    10 units  drain IAUX (10 nA for the bias block's PMOS diode)
-*   dummies          gates, sources and drains on VSS (off the gate line)
-* The nominal skim into SUMX is 42 + u + n/16 + h/32 nA for code 16u + n and
-* HALF = h.
-*
-* The divider. In weak inversion a unit's current is
-* G (exp(-VS/UT) - exp(-VD/UT)), G set by VG: the units are conductances in
-* the pseudo-voltage exp(-V/UT), so a ladder of units whose outputs all sit
-* near the same pseudo-voltage (SUMX and DUMPX, both ~0.12 V under their tops,
-* pseudo-voltage ~0.01) splits a unit's current by 2 at each node, whatever VG
-* and the corner. Series leg = 1 unit, shunt leg = 2 units in series:
-*   NL0 -[2u]- NB3        NL0 -[1u]- N2        (NL0: the root, see below)
-*   N2  -[2u]- NB2        N2  -[1u]- N3
-*   N3  -[2u]- NB1        N3  -[1u]- N4
-*   N4  -[2u]- NB0        N4  -[1u]- N5
-*   N5  -[2u]- NH         N5  -[2u]- DUMPX (termination)
-* Series stacks carry more than I/N on the card (review R11): with VSS as its
-* root the ladder carries 5.7% (tt) to 8.7% (fast_hot) more than one unit,
-* so the lower nibble's full scale (15/16) equals a whole unit and the step at
-* every 16th code vanishes (1 pA at tt, -9 pA at fast_hot: not monotonic).
-* The ladder's root is therefore NL0, 5 unit pieces in parallel to VSS
-* (15 units of conductance in series with the ladder): the ladder then
-* carries one unit within 2.5% at every corner. The ladder is made of whole
-* units, so each shunt is a 2-unit stack at every weight; the code sweep bench
-* measures each leg at every corner for the model.
-*
-* Devices: 133 units x 3 pieces = 399, 5 ladder-root pieces, 1 inner dummy
-* piece, 68 ring dummies (one piece each: the edge only needs its
-* neighbouring piece), 40 switches: 513 in all (skim_sink adds 13: 526 for
-* the sink and the array).
-*
-* Common-centroid placement for the layout (5 rows x 27 columns of units,
-* each unit a column of its three pieces, point-symmetric about r2 c13; the
-* ring of dummies around it). R ref, F fixed, A aux, Uk unary leg k (partners
-* k, k+1 sit point-symmetric, so each pair of thermometer steps has its
-* centroid at the centre), ladder units: Bxa/Bxb the two units of bit x's
-* shunt, Ha/Hb the half-LSB shunt, Ta/Tb the termination, S1-S4 the series
-* units; LR the ladder root (five pieces: three in slot r2 c16, two in the
-* centre slot r2 c13 beside one dummy piece); d dummy. Centroids of R, F and A
-* are all at r2 c13.
-*
-*        -1   0   1   2   3   4   5   6   7   8   9  10  11  12  13  14  15  16  17  18  19  20  21  22  23  24  25  26  27
-*  r-1    d   d   d   d   d   d   d   d   d   d   d   d   d   d   d   d   d   d   d   d   d   d   d   d   d   d   d   d   d
-*  r0     d   A   F   R   R   F   R   F   R   R   F   R  S1  Ha B1a  Ta  S3   F   R   R   F   R   F   R   R   F   R   A   d
-*  r1     d   A   F   R   R   F   F   R   R   F   R B3a U10  U6  U2  U8 U12 B2a   F   R   F   F   R   R   F   F   R   A   d
-*  r2     d   A   R   F   F   R   R   F   F   R B0a U14  U4  U0  LR  U1  U5  LR B0b   R   F   F   R   R   F   F   R   A   d
-*  r3     d   A   R   F   F   R   R   F   F   R   F B2b U13  U9  U3  U7 U11 B3b   R   F   R   R   F   F   R   R   F   A   d
-*  r4     d   A   R   F   R   R   F   R   F   R   R   F  S4  Tb B1b  Hb  S2   R   F   R   R   F   R   F   R   R   F   A   d
-*  r5     d   d   d   d   d   d   d   d   d   d   d   d   d   d   d   d   d   d   d   d   d   d   d   d   d   d   d   d   d
-
-* One unit: three pieces in series, gate on G, bulk on B.
+* mirror_array: the sink's common-centroid unit grid, trim legs, M-2M ladder and steering switches
+* one unit: three pieces in series, gate on G, bulk on B
 .subckt mirror_unit D G S B
 XP1 D  G N1 B sky130_fd_pr__nfet_01v8 W=1.42 L=19 as=0.41 ad=0.41 ps=3.42 pd=3.42 $ top piece: W/L 1/40.1 for the unit
 XP2 N1 G N2 B sky130_fd_pr__nfet_01v8 W=1.42 L=19 as=0.41 ad=0.41 ps=3.42 pd=3.42 $ middle piece, L <= 20 um bin
@@ -71,8 +8,8 @@ XP3 N2 G S  B sky130_fd_pr__nfet_01v8 W=1.42 L=19 as=0.41 ad=0.41 ps=3.42 pd=3.4
 
 .subckt mirror_array VG REFX SUMX DUMPX T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 TB0 TB1 TB2 TB3 TB4 TB5 TB6 TB7 TB8 TB9 TB10 TB11 TB12 TB13 TB14 B0 B1 B2 B3 BB0 BB1 BB2 BB3 HALF HALFB IAUX VSS
 
-* Reference leg: 50 units, 50 nA at IREF = 50 nA (unit current 1 nA).
-XR_r0c02 REFX VG VSS VSS mirror_unit
+* reference leg: 50 units, 50 nA at IREF = 50 nA (unit current 1 nA)
+XR_r0c02 REFX VG VSS VSS mirror_unit $ names: leg, row and column of the common-centroid grid
 XR_r0c03 REFX VG VSS VSS mirror_unit
 XR_r0c05 REFX VG VSS VSS mirror_unit
 XR_r0c07 REFX VG VSS VSS mirror_unit
@@ -123,7 +60,7 @@ XR_r4c21 REFX VG VSS VSS mirror_unit
 XR_r4c23 REFX VG VSS VSS mirror_unit
 XR_r4c24 REFX VG VSS VSS mirror_unit
 
-* Fixed leg: 42 units into SUMX, the 42 nA floor of the skim.
+* fixed leg: 42 units into SUMX, the 42 nA floor of the skim
 XF_r0c01 SUMX VG VSS VSS mirror_unit
 XF_r0c04 SUMX VG VSS VSS mirror_unit
 XF_r0c06 SUMX VG VSS VSS mirror_unit
@@ -167,7 +104,7 @@ XF_r4c20 SUMX VG VSS VSS mirror_unit
 XF_r4c22 SUMX VG VSS VSS mirror_unit
 XF_r4c25 SUMX VG VSS VSS mirror_unit
 
-* Upper nibble: 15 unary 1 nA legs (thermometer T0..T14).
+* upper nibble: 15 unary 1 nA legs (thermometer T0..T14), partners point-symmetric
 XU0_r2c12 NU0 VG VSS VSS mirror_unit
 XU1_r2c14 NU1 VG VSS VSS mirror_unit
 XU2_r1c13 NU2 VG VSS VSS mirror_unit
@@ -184,30 +121,30 @@ XU12_r1c15 NU12 VG VSS VSS mirror_unit
 XU13_r3c11 NU13 VG VSS VSS mirror_unit
 XU14_r2c10 NU14 VG VSS VSS mirror_unit
 
-* Lower nibble and half-LSB: the M-2M ladder of one unit's 1 nA (see above).
-XLB3a_r1c10 M3 VG NL0 VSS mirror_unit
-XLB3b_r3c16 NB3 VG M3 VSS mirror_unit
-XLS1_r0c11 N2 VG NL0 VSS mirror_unit
-XLR1 NL0 VG VSS VSS sky130_fd_pr__nfet_01v8 W=1.42 L=19 as=0.41 ad=0.41 ps=3.42 pd=3.42 $ ladder root: 5 unit pieces in parallel (15 units of conductance)
-XLR2 NL0 VG VSS VSS sky130_fd_pr__nfet_01v8 W=1.42 L=19 as=0.41 ad=0.41 ps=3.42 pd=3.42 $ ladder root: 5 unit pieces in parallel (15 units of conductance)
-XLR3 NL0 VG VSS VSS sky130_fd_pr__nfet_01v8 W=1.42 L=19 as=0.41 ad=0.41 ps=3.42 pd=3.42 $ ladder root: 5 unit pieces in parallel (15 units of conductance)
-XLR4 NL0 VG VSS VSS sky130_fd_pr__nfet_01v8 W=1.42 L=19 as=0.41 ad=0.41 ps=3.42 pd=3.42 $ ladder root: 5 unit pieces in parallel (15 units of conductance)
-XLR5 NL0 VG VSS VSS sky130_fd_pr__nfet_01v8 W=1.42 L=19 as=0.41 ad=0.41 ps=3.42 pd=3.42 $ ladder root: 5 unit pieces in parallel (15 units of conductance)
-XLB2a_r1c16 M2 VG N2 VSS mirror_unit
-XLB2b_r3c10 NB2 VG M2 VSS mirror_unit
-XLS2_r4c15 N3 VG N2 VSS mirror_unit
-XLB1a_r0c13 M1 VG N3 VSS mirror_unit
-XLB1b_r4c13 NB1 VG M1 VSS mirror_unit
-XLS3_r0c15 N4 VG N3 VSS mirror_unit
-XLB0a_r2c09 M0 VG N4 VSS mirror_unit
-XLB0b_r2c17 NB0 VG M0 VSS mirror_unit
-XLS4_r4c11 N5 VG N4 VSS mirror_unit
-XLHa_r0c12 MH VG N5 VSS mirror_unit
-XLHb_r4c14 NH VG MH VSS mirror_unit
-XLTa_r0c14 MT VG N5 VSS mirror_unit
-XLTb_r4c12 DUMPX VG MT VSS mirror_unit
+* lower nibble and half-LSB: the M-2M ladder of one unit's 1 nA, each shunt a 2-unit stack
+XLB3a_r1c10 M3 VG NR3 VSS mirror_unit $ b3 shunt on its own root NR3: 500 pA
+XLB3b_r3c16 NB3 VG M3 VSS mirror_unit $ b3 shunt, upper unit
+XLS1_r0c11 N2 VG NL0 VSS mirror_unit $ series unit into the rest of the ladder
+XLR1 NR3 VG VSS VSS sky130_fd_pr__nfet_01v8 W=1.42 L=19 as=0.41 ad=0.41 ps=3.42 pd=3.42 $ b3's root, slot r2 c16: 3 pieces in parallel, 9 units of conductance
+XLR2 NR3 VG VSS VSS sky130_fd_pr__nfet_01v8 W=1.42 L=19 as=0.41 ad=0.41 ps=3.42 pd=3.42 $ 3:2 against the rest's root lifts b3 by the stacks' 1.5-2%
+XLR3 NR3 VG VSS VSS sky130_fd_pr__nfet_01v8 W=1.42 L=19 as=0.41 ad=0.41 ps=3.42 pd=3.42 $ b3's root
+XLR4 NL0 VG VSS VSS sky130_fd_pr__nfet_01v8 W=1.42 L=19 as=0.41 ad=0.41 ps=3.42 pd=3.42 $ the rest's root, centre slot: 2 pieces in parallel
+XLR5 NL0 VG VSS VSS sky130_fd_pr__nfet_01v8 W=1.42 L=19 as=0.41 ad=0.41 ps=3.42 pd=3.42 $ the rest's root
+XLRU_r4c12 NL0 VG VSS VSS mirror_unit $ the rest's root, one unit more: sets the ladder's full scale against a unary unit
+XLB2a_r1c16 M2 VG N2 VSS mirror_unit $ b2 shunt: 250 pA
+XLB2b_r3c10 NB2 VG M2 VSS mirror_unit $ b2 shunt
+XLS2_r4c15 N3 VG N2 VSS mirror_unit $ series
+XLB1a_r0c13 M1 VG N3 VSS mirror_unit $ b1 shunt: 125 pA
+XLB1b_r4c13 NB1 VG M1 VSS mirror_unit $ b1 shunt
+XLS3_r0c15 N4 VG N3 VSS mirror_unit $ series
+XLB0a_r2c09 M0 VG N4 VSS mirror_unit $ b0 shunt: 62.5 pA
+XLB0b_r2c17 NB0 VG M0 VSS mirror_unit $ b0 shunt
+XLS4_r4c11 N5 VG N4 VSS mirror_unit $ series
+XLHa_r0c12 MH VG N5 VSS mirror_unit $ half-LSB shunt: 31.25 pA
+XLHb_r4c14 NH VG MH VSS mirror_unit $ half-LSB shunt
+XLTa_r0c14 DUMPX VG N5 VSS mirror_unit $ termination: one unit (not two), the last stages' ratios back to 2
 
-* Aux leg: 10 units, 10 nA into the bias block's PMOS diode.
+* aux leg: 10 units, 10 nA into the bias block's PMOS diode
 XA_r0c00 IAUX VG VSS VSS mirror_unit
 XA_r0c26 IAUX VG VSS VSS mirror_unit
 XA_r1c00 IAUX VG VSS VSS mirror_unit
@@ -219,12 +156,8 @@ XA_r3c26 IAUX VG VSS VSS mirror_unit
 XA_r4c00 IAUX VG VSS VSS mirror_unit
 XA_r4c26 IAUX VG VSS VSS mirror_unit
 
-* Steering switches at the legs' drains: nfet_01v8 W = 0.42 L = 1. Their gates
-* swing 0 / VDD from kit inverters, their channels sit at ~0.12 V, so on they
-* drop microvolts at 1 nA; off (VGS ~ -0.15 V, VDS < 25 mV) they leak ~7 fA
-* at fast_hot. L = 1 um keeps that leak and the charge they inject at a code
-* change small.
-XS0  SUMX  T0  NU0 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ leg U0 to the skim
+* steering switches at the legs' drains, nfet_01v8 W 0.42 L 1
+XS0  SUMX  T0  NU0 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ leg U0 to the skim: on, microvolts at 1 nA; off, ~7 fA at fast_hot
 XD0  DUMPX TB0 NU0 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ leg U0 to the dump
 XS1  SUMX  T1  NU1 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ leg U1 to the skim
 XD1  DUMPX TB1 NU1 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ leg U1 to the dump
@@ -265,12 +198,11 @@ XDB3 DUMPX BB3 NB3 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 as=0.12 ad=0.12 ps=1.4
 XSH  SUMX  HALF  NH VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ half-LSB to the skim
 XDH  DUMPX HALFB NH VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ half-LSB to the dump
 
-* Centre slot r2 c13: one dummy piece beside two of the ladder root's pieces.
+* centre slot r2 c13: one dummy piece beside two of the ladder root's pieces
 XD_r2c13 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 W=1.42 L=19 as=0.41 ad=0.41 ps=3.42 pd=3.42 $ the units' piece, all on VSS
 
-* Ring of dummies around the grid: one piece each (W = 1.42 L = 19, the units'
-* piece), all terminals on VSS.
-XDR_rm1cm1 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 W=1.42 L=19 as=0.41 ad=0.41 ps=3.42 pd=3.42
+* ring of dummies around the grid: one piece each, all terminals on VSS
+XDR_rm1cm1 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 W=1.42 L=19 as=0.41 ad=0.41 ps=3.42 pd=3.42 $ the units' piece: the edge needs only its neighbour
 XDR_rm1c00 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 W=1.42 L=19 as=0.41 ad=0.41 ps=3.42 pd=3.42
 XDR_rm1c01 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 W=1.42 L=19 as=0.41 ad=0.41 ps=3.42 pd=3.42
 XDR_rm1c02 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 W=1.42 L=19 as=0.41 ad=0.41 ps=3.42 pd=3.42

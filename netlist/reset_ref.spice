@@ -1,95 +1,68 @@
-* reset_ref: the reset reference, VRST = 1.4 x VTGT = 1.40 V.
-* A two-stage Miller OTA (NMOS input pair, LVT PMOS mirror load, LVT PMOS
-* common-source output, so VRST = 1.40 V holds at VDD = 1.62 V) in a
-* non-inverting loop of gain 1.4 set by a res_high_po divider, with 10 pF of
-* MIM decoupling on VRST. VTGT only sees a MOS gate. Bias: the bias block
-* sources ~0.26 uA into IBOTA, an NMOS diode of 5 units (~52 nA each)
-* mirrored to a 2-unit tail and an 8-unit output sink.
-* Supply at tt: tail 0.10 + output stage 0.45 + divider 0.14 = 0.70 uA from
-* VDD, plus the 0.26 uA that the bias block sends in at IBOTA: ~1.0 uA.
-* Passives: divider 7 x 1435 um of 0.35 um res_high_po (10.0 mm, 10 Mohm),
-* Rz 250 um, MIM 14 x 1 pF (10 decoupling, 4 Miller).
-* The block is split in two cells so that the stability bench can break the
-* loop between them at FB: reset_ota (the amplifier) and reset_fb (divider
-* and decoupling). reset_ref is the two joined at FB and is the block's cell.
+* reset_ref: Miller OTA in a loop of gain 1.4, VRST = 1.4 x VTGT = 1.40 V
+* FBO (the divider's tap) and FBI (the amplifier's inverting input) are two
+* ports: the level above joins them; the stability bench breaks the loop there.
+.subckt reset_ref VTGT VRST FBO FBI IBOTA VDD VSS
 
-* --- the amplifier: INP non-inverting, INN inverting, OUT the output
-.subckt reset_ota INP INN OUT IBOTA VDD VSS
-* bias diode and its mirrors: identical units nfet_01v8 W=2 L=3 (bin L 2-4,
-* W 1-3), ~52 nA each at V_GS ~0.45-0.55 V over corners; repeated, no m=
-XMB1 IBOTA IBOTA VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=3 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XMB2 IBOTA IBOTA VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=3 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XMB3 IBOTA IBOTA VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=3 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XMB4 IBOTA IBOTA VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=3 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XMB5 IBOTA IBOTA VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=3 as=0.58 ad=0.58 ps=4.58 pd=4.58
-* tail: 2 units = 0.1 uA, 50 nA a side (a low gm1 keeps the Miller cap small;
-* slew I_tail/C_c = 26 mV/us)
-XMT1 TAIL IBOTA VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=3 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XMT2 TAIL IBOTA VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=3 as=0.58 ad=0.58 ps=4.58 pd=4.58
-* input pair: nfet_01v8 in weak inversion at 1.0 V common mode; TAIL sits
-* at 0.38-0.46 V; W*L = 7.5 um2: ~1.7 mV sigma of offset for the pair
-XM1 N1 INN TAIL VSS sky130_fd_pr__nfet_01v8 W=2.5 L=3 as=0.725 ad=0.725 ps=5.58 pd=5.58
-XM2 N2 INP TAIL VSS sky130_fd_pr__nfet_01v8 W=2.5 L=3 as=0.725 ad=0.725 ps=5.58 pd=5.58
-* load mirror: pfet_01v8_lvt (pfet_01v8 needs V_SG ~1.03 V at ss 0 C, which
-* would leave the input pair ~0.1 V of V_DS at VDD = 1.62 V; LVT needs
-* 0.26-0.57 V); W*L = 6 um2: ~4 mV sigma referred to the input, ~6 mV
-* at VRST, which the trim search absorbs
-XM3 N1 N1 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=3 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XM4 N2 N1 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=3 as=0.58 ad=0.58 ps=4.58 pd=4.58
-* output stage: LVT PMOS common source, 11 x the load's W/L for its
-* quiescent ~0.6 uA (sink 0.45 + divider 0.14) at the load's V_SG; drawn as
-* one wide device (the loop sets its current, a ratio error only moves N2);
-* V_SD = 0.22 V at VDD = 1.62 V, above the ~0.1 V it needs at this density
-XM5 OUT N2 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=22 L=3 as=6.38 ad=6.38 ps=44.58 pd=44.58
-* output sink: 8 units = 0.4-0.45 uA (it pulls VRST down after a reset
-* from a high INT: ~0.6 uA into 12 pF is 50 mV/us)
-XMS1 OUT IBOTA VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=3 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XMS2 OUT IBOTA VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=3 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XMS3 OUT IBOTA VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=3 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XMS4 OUT IBOTA VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=3 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XMS5 OUT IBOTA VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=3 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XMS6 OUT IBOTA VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=3 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XMS7 OUT IBOTA VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=3 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XMS8 OUT IBOTA VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=3 as=0.58 ad=0.58 ps=4.58 pd=4.58
-* Miller compensation N2-RZ-OUT: 4 x 1 pF MIM units (22.2 um square) put
-* the loop's unity gain near 33 kHz, a quarter of the output pole gm5/C_VRST
-* (gm5 ~10 uS: ~130 kHz with 12 pF on VRST); the 250 kohm res_high_po
-* (w 0.35, l 250) in series, ~2.5/gm5, turns the right-half-plane zero into
-* a left-half one near 270 kHz (3 pF without Rz left 60-62 deg)
-XRZ N2 NZ VSS sky130_fd_pr__res_high_po w=0.35 l=250
-XCC1 NZ OUT sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2
-XCC2 NZ OUT sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2
-XCC3 NZ OUT sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2
-XCC4 NZ OUT sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2
-.ends reset_ota
+* bias: identical nfet_01v8 units W 2 L 3, ~52 nA each from the bias block's ~0.26 uA
+XMB1 IBOTA IBOTA VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=3 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ diode, 5 units: L 3 in the 2-4 um bin
+XMB2 IBOTA IBOTA VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=3 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ diode
+XMB3 IBOTA IBOTA VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=3 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ diode
+XMB4 IBOTA IBOTA VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=3 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ diode
+XMB5 IBOTA IBOTA VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=3 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ diode
+XMT1 TAIL IBOTA VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=3 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ tail, 2 units = 0.1 uA: low gm1, small C_c
+XMT2 TAIL IBOTA VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=3 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ tail; slew I_tail/C_c = 26 mV/us
+XMS1 VRST IBOTA VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=3 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ output sink, 8 units = 0.4-0.45 uA
+XMS2 VRST IBOTA VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=3 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ sink: ~0.6 uA into 12 pF, 50 mV/us down
+XMS3 VRST IBOTA VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=3 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ sink
+XMS4 VRST IBOTA VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=3 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ sink
+XMS5 VRST IBOTA VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=3 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ sink
+XMS6 VRST IBOTA VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=3 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ sink
+XMS7 VRST IBOTA VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=3 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ sink
+XMS8 VRST IBOTA VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=3 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ sink
 
-* --- the feedback divider and the decoupling on VRST
-.subckt reset_fb VRST FB VSS
-* divider 2:5 of identical res_high_po units (w = 0.35 um, l = 1435 um,
-* ~1.43 Mohm each; 10 mm of poly in all): VRST/FB = 7/5 = 1.4, 0.14 uA
-XRT1 VRST RA VSS sky130_fd_pr__res_high_po w=0.35 l=1435
-XRT2 RA FB VSS sky130_fd_pr__res_high_po w=0.35 l=1435
-XRB1 FB RB VSS sky130_fd_pr__res_high_po w=0.35 l=1435
-XRB2 RB RC VSS sky130_fd_pr__res_high_po w=0.35 l=1435
-XRB3 RC RD VSS sky130_fd_pr__res_high_po w=0.35 l=1435
-XRB4 RD RE VSS sky130_fd_pr__res_high_po w=0.35 l=1435
-XRB5 RE VSS VSS sky130_fd_pr__res_high_po w=0.35 l=1435
-* decoupling: 10 x 1 pF MIM units on VRST, holds the level while the reset
-* switch shares it with the 2 pF node (a 0.23 V dip from INT = 0)
-XCD1 VRST VSS sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2
-XCD2 VRST VSS sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2
-XCD3 VRST VSS sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2
-XCD4 VRST VSS sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2
-XCD5 VRST VSS sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2
-XCD6 VRST VSS sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2
-XCD7 VRST VSS sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2
-XCD8 VRST VSS sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2
-XCD9 VRST VSS sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2
-XCD10 VRST VSS sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2
-.ends reset_fb
+* input pair: an ABBA quad of fingers W 1.25 L 3 (A = XM1, B = XM2)
+XM1a N1 FBI TAIL VSS sky130_fd_pr__nfet_01v8 W=1.25 L=3 as=0.3625 ad=0.3625 ps=3.08 pd=3.08 $ weak inversion at 1.0 V; 7.5 um2 a side: ~1.7 mV sigma
+XM2a N2 VTGT TAIL VSS sky130_fd_pr__nfet_01v8 W=1.25 L=3 as=0.3625 ad=0.3625 ps=3.08 pd=3.08 $ non-inverting side
+XM2b N2 VTGT TAIL VSS sky130_fd_pr__nfet_01v8 W=1.25 L=3 as=0.3625 ad=0.3625 ps=3.08 pd=3.08 $ non-inverting side
+XM1b N1 FBI TAIL VSS sky130_fd_pr__nfet_01v8 W=1.25 L=3 as=0.3625 ad=0.3625 ps=3.08 pd=3.08 $ inverting side, FB
 
-* --- the block
-.subckt reset_ref VTGT VRST IBOTA VDD VSS
-XA VTGT FB VRST IBOTA VDD VSS reset_ota
-XF VRST FB VSS reset_fb
+* load mirror: pfet_01v8_lvt ABBA quad of fingers W 1 L 3 (A = XM3, the diode)
+XM3a N1 N1 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=3 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ LVT: V_SG 0.26-0.57 V leaves the pair V_DS at 1.62 V
+XM4a N2 N1 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=3 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ 6 um2 a side: ~4 mV sigma at the input
+XM4b N2 N1 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=3 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ mirror output
+XM3b N1 N1 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=3 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ diode
+
+* output stage: LVT PMOS common source, four fingers W 5.5 L 3 (11 x the load's W/L)
+XM5a VRST N2 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=5.5 L=3 as=1.595 ad=1.595 ps=11.58 pd=11.58 $ ~0.6 uA at the load's V_SG
+XM5b VRST N2 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=5.5 L=3 as=1.595 ad=1.595 ps=11.58 pd=11.58 $ V_SD 0.22 V at VDD = 1.62 V
+XM5c VRST N2 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=5.5 L=3 as=1.595 ad=1.595 ps=11.58 pd=11.58 $ output finger
+XM5d VRST N2 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=5.5 L=3 as=1.595 ad=1.595 ps=11.58 pd=11.58 $ output finger
+
+* Miller compensation N2 - Rz - NZ - C_c - VRST
+XRZ N2 NZ VSS sky130_fd_pr__res_high_po w=0.35 l=250 $ 250 kohm ~2.5/gm5: the zero to the left half-plane, ~270 kHz
+XCC1 NZ VRST sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 $ 4 x 1 pF: unity gain ~33 kHz, a quarter of gm5/C_VRST
+XCC2 NZ VRST sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 $ top plate on NZ, bottom on the output
+XCC3 NZ VRST sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 $ Miller
+XCC4 NZ VRST sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 $ Miller
+
+* divider 2:5 of identical res_high_po units, VRST/FB = 7/5 = 1.4, 0.14 uA
+XRT1 VRST RA VSS sky130_fd_pr__res_high_po w=0.35 l=1435 $ ~1.43 Mohm a unit, 14 strips of 102.5 um
+XRT2 RA FBO VSS sky130_fd_pr__res_high_po w=0.35 l=1435 $ top leg: units 4 and 6 of 7 in the row
+XRB1 FBO RB VSS sky130_fd_pr__res_high_po w=0.35 l=1435 $ bottom leg: units 1, 2, 3, 5 and 7
+XRB2 RB RC VSS sky130_fd_pr__res_high_po w=0.35 l=1435 $ bottom leg
+XRB3 RC RD VSS sky130_fd_pr__res_high_po w=0.35 l=1435 $ bottom leg
+XRB4 RD RE VSS sky130_fd_pr__res_high_po w=0.35 l=1435 $ bottom leg
+XRB5 RE VSS VSS sky130_fd_pr__res_high_po w=0.35 l=1435 $ bottom leg
+
+* decoupling on VRST: holds the level while the reset shares it with 2 pF
+XCD1 VSS VRST sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 $ 10 x 1 pF: 0.23 V dip from INT = 0
+XCD2 VSS VRST sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 $ top plate VSS, bottom plate the VRST plane
+XCD3 VSS VRST sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 $ decoupling
+XCD4 VSS VRST sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 $ decoupling
+XCD5 VSS VRST sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 $ decoupling
+XCD6 VSS VRST sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 $ decoupling
+XCD7 VSS VRST sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 $ decoupling
+XCD8 VSS VRST sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 $ decoupling
+XCD9 VSS VRST sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 $ decoupling
+XCD10 VSS VRST sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 $ decoupling
 .ends reset_ref

@@ -1,16 +1,16 @@
 #!/usr/bin/env python3
 """The datasheet's plots, drawn from the figures that the runs printed.
 
-    python3 scripts/plots.py [--signoff build/signoff] [--review build/review] [--out doc/plots]
+    python3 scripts/plots.py [--signoff build/signoff] [--out doc/plots]
 
 Generator of doc/plots/*.png (committed; each PNG's Software tag names this
-script). It reads only what `make signoff` and `make review-runs` (or
-`make review-corners`) leave in their run folders, and draws:
+script). It reads only what `make signoff` leaves in its run folders, and
+draws:
 
   skim_vs_vint.png   skim current against V(INT), 0.6-1.4 V, at each corner,
                      on the extracted core (bench sink_flat of skim_core)
   trim.png           the skim at every code and the DNL of each code step
-                     (bench codesweep, extracted core), at each corner run
+                     (bench codesweep of skim_core, extracted array), at each corner
   search.png         one search at tt, 50 nA: V(INT) at each frame's strobe
                      and the code it ran (bench channel)
   mc_error.png       the error after trim over the mismatch samples (mc_trim)
@@ -119,12 +119,11 @@ def plot_skim(signoff, out):
     finish(fig, ax, out, "skim_vs_vint.png")
 
 
-def plot_trim(review, out):
+def plot_trim(signoff, out):
     runs = []
     for c in CORNERS:
-        path = os.path.join(review, f"codesweep-{c}", "spec", "codesweep", c, "codesweep_currents.txt")
-        if c == "tt" or os.path.isfile(path):
-            runs.append((c, read_columns(path, 2)))
+        path = os.path.join(signoff, "skim_core", "spec", "codesweep", c, "codesweep_currents.txt")
+        runs.append((c, read_columns(path, 2)))
     fig, (a1, a2) = plt.subplots(2, 1, figsize=(6, 5), sharex=True)
     for c, d in runs:
         code, i = d[:, 0], d[:, 1]
@@ -213,13 +212,12 @@ def plot_agree(signoff, out):
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     ap.add_argument("--signoff", default="build/signoff")
-    ap.add_argument("--review", default="build/review")
     ap.add_argument("--out", default="doc/plots")
     args = ap.parse_args(argv)
     os.makedirs(args.out, exist_ok=True)
     try:
         plot_skim(args.signoff, args.out)
-        plot_trim(args.review, args.out)
+        plot_trim(args.signoff, args.out)
         plot_search(args.signoff, args.out)
         plot_mc(args.signoff, args.out)
         plot_noise(args.signoff, args.out, NOISE_PARTS)

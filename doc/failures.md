@@ -343,3 +343,63 @@ Figures from `signoff sim` of each bench at the named corner (runs for commit 7b
   reset state checked over the synchroniser's two edges, and the third
   edge checked as cycle 1 of a frame at code 128.
 
+
+## The drawn front end (layout/BLOCK.py; configuration front_end)
+
+Found while drawing di_input, the integrator, the StrongARM, the bias and
+the reset reference, each by `signoff run --only drc,lvs` or `signoff
+extract` on a configuration listing the cell (work over commit be8d62f).
+
+- **The followers extracted as standard nfet_01v8.** Cause: the shared
+  transistor primitive draws no low-threshold layer. Fix: an lvtn box over
+  the followers' strip in layout/integrator.py.
+- **The reset switch's gate contact broke poly.4, licon.8a and li.5.**
+  Cause: a 0.15 um gate leaves no room for a contact pad beside the
+  diffusion, and Magic wants the 0.08 um enclosure on both sides of one
+  direction. Fix: the pad ends 0.155 um from the diffusion, poly and li run
+  0.08 um past the contact left and right.
+- **capm.8 under C_int's second plate.** Cause: VSS via stacks within 0.1 um
+  of the capacitor layer; the tie also depended on the plate's size, so the
+  planted quarter-area fault would have left the bottom plate floating and
+  failed LVS rather than the noise row. Fix: a met2 VSS rail to the plate's
+  bottom-left margin.
+- **reset_ref's first draw failed LVS with one net too many.** Cause: the
+  shorted dummy gate in the bias diode's column was left floating: its li
+  gate contact never reached the VSS bars beside it. Fix: an li bar from
+  the region below the dummy to the region above.
+- **The trim's smallest steps, 7 to 8, 23 to 24 and so on, were 48 pA at
+  tt and 42 pA at fast_hot instead of 62.5 (review G3).** Cause: each 2-unit
+  shunt of the M-2M divider carried 1.5-2% less than the deeper ladder
+  beyond it, so each bit was 1.96 rather than 2 times the next, and the
+  error added up towards b3. A larger or smaller single root can't cure it:
+  the shortfall moves with the outputs' voltage, not the root. Fix: b3's
+  shunt on a root of its own (three pieces against the rest's two pieces
+  and a unit) and a one-unit termination, within the same 135 slots. The
+  steps are now 56.1-68.6 pA at tt and 56.8-65.4 at fast_hot; slow_cold
+  stays out by up to 1.2 pA (the design's section on mirror_array says
+  why), and the half-LSB leg fell from 33 to 25 pA.
+- **The first drawn StrongARM missed its offset: CMP read 0 at +25 mV and
+  the bisection stopped at its +50 mV end (tt).** Cause: the comparator is
+  very sensitive to uneven wiring capacitance on its latch nodes (on the
+  schematic, 1 fF from OR to STBB moves the offset by +17 mV at INT, while
+  even loads of 15-22 fF on both sides move it by -0.5 mV). The first
+  channel order put STBB beside OR (5.3 fF against 1.8 fF on OS), and OS's
+  stubs crossed XS, XR and T where OR's did not. Simulating the extraction
+  with parts of its capacitors removed found it: the devices alone 1.4 mV,
+  the capacitors among XS, XR, T, OS, OR and the supplies alone 29.8 mV.
+  Fix: mirrored trunks, straps and logic; STBB on a top track over a VSS
+  shield, with trunks on both sides; each channel's track order written so
+  that the two sides' nets see mirror-image neighbours (40.7 mV with the
+  shield alone, 18.1 with the mirroring, 2.5 / 1.3 / 4.5 mV at tt /
+  slow_cold / fast_hot with both).
+- **The input pair drawn as one A B B A strip gave XS twice XR's drain
+  junction (10.8 against 5.4 um2).** Fix: two strips, A B and B A, each side
+  with two end regions.
+- **VTGT dipped 383 mV at the strobe's fall (tt, schematic, review G5).**
+  Cause: the fast reset of XS and XR pulled the fully-on pair's channel
+  charge out through VOR, which reaches VTGT through the replica follower's
+  gate. Fix: a weak strobe-inverter PMOS (0.42/20, slow STBB rise) and
+  0.42/1 drain switches; the decision edge is untouched. A 0.42/8 switch
+  (56 mV) was refused: its gate charge pushed XS and XR to -0.5 V at the
+  decision edge. One 0.42/20 PMOS broke Magic's LU.3 tap distance: it is
+  drawn as two 0.42/10 pieces.
