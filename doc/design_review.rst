@@ -289,8 +289,8 @@ Review of the landing of the noise, agreement and logic rows
 
 Read on a clean clone of commit 8e0d067 (`.ci/run` with an empty HOME, and
 `make trim PED=47.3` as a new user would) on an 8-core machine about 2.2
-times slower than the README's. Findings G1-G3, G5 and G6 go with the
-drawing of the whole channel and are not taken here.
+times slower than the README's. G4 was taken with the 16 kHz frame clock;
+G1-G3, G5 and G6 with the drawing of the whole channel.
 
 .. list-table::
    :header-rows: 1
@@ -324,3 +324,62 @@ drawing of the whole channel and are not taken here.
        every strobe. CI on clean clones of 865d03c: the README's section
        Sign-off. Tests: tests/test_trim_report.py (progress lines, garbled
        ones said, a stale log cleared).
+   * - G1
+     - Figures in benches, configurations and docs cited "this session",
+       a comment headed a block with an issue number, and the logic's header
+       sent the reader to the plan.
+     - style
+     - Each figure names its commit and command; comments speak of the
+       project alone (the noise bench's and the sink's lines on "the plan"
+       rewritten).
+     - ``git grep -n -i -E 'this session|issue [0-9]'`` finds nothing in the
+       tree at the commit of the README's CI run.
+   * - G2
+     - Netlists opened with up to 45 lines of narrative, the layout script
+       and the model's files with numbered steps and port lists, and the
+       bias block gave no reason beside any of its 16 devices.
+     - style
+     - Every netlist opens with one line and carries a reason beside each
+       device; layout/draw.py only draws the cells, each block's layout in
+       its own file; the model's files open with one line; the narrative is
+       in doc/design.md, a section a block and one for the model.
+     - Read at commit fd49158: netlist/*.spice, layout/*.py, model/*.py.
+   * - G3
+     - The trim's smallest steps (7 to 8, 23 to 24, ...) were 48.3 pA at tt
+       and 44.1 at fast_hot against 62.5: a systematic ratio error of the
+       M-2M divider (each 2-unit shunt 1.5-2% short of the deeper ladder).
+     - degrades
+     - b3's shunt on a root of its own and a one-unit termination, within
+       the same slots (doc/design.md, mirror_array; doc/failures.md). The
+       half-LSB leg fell to 25 pA (0.4 LSB).
+     - Bench codesweep of signoff/skim_core.toml (the README's CI run): the
+       steps lie within 56-69 pA at tt and fast_hot; at slow_cold 55.75 to
+       70.15 pA, listed in signoff/pending as review_g3_trim_steps.
+   * - G5
+     - Each strobe's fall dipped VTGT by 150-330 mV in the channel (383 mV
+       on the comparator bench at tt), and a row's columns share VTGT.
+     - degrades a row
+     - Measured: the charge that a strobe draws from VTGT at each edge
+       (q_vtgt_*_fc, comparator bench) and the DI gate's capacitance on
+       VTGT (cg_vtgt_pf, frontend bench), both in the datasheet for sizing
+       a row's VTGT driver. A soft fall (a weak strobe-inverter PMOS and
+       slower drain switches) cut the kick to 21.5 mV on the comparator
+       bench but made the whole channel mis-decide; it was taken back
+       (doc/failures.md, doc/design.md), so the kick stays.
+     - Comparator and frontend benches of signoff/front_end.toml at every
+       corner (the README's CI run); the soft fall's channel run:
+       ``signoff run signoff/channel.toml`` on the work committed as
+       fd49158 (142 mV at tt, 50 nA).
+   * - G6
+     - Start-up 84.5 us at fast_hot and 88.1 us at the worst crossing
+       (limit 100); the sink loop's phase margin 66.1 deg (limit 60).
+     - thin margin
+     - The gate-line follower's tail from 305 to 203 kohm (2.2 uA): a
+       precharged gate line empties faster and the follower's pole moves up.
+     - Benches startup and sink_loop of signoff/channel.toml at every corner
+       (the README's CI run) and at the four crossings
+       (``signoff sim signoff/crossings/crossings.toml startup|sink_loop
+       --corner X`` at commit fd49158): start-up 70.5-78.4 us and phase
+       margin 67.4-70.2 deg at three crossings; 83.2 us at ff,
+       70 C, 1.98 V with passives high and 65.0 deg at ss, 0 C, 1.62 V with
+       passives low, listed in signoff/pending as review_g6_margins.

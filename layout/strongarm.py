@@ -48,30 +48,27 @@ def draw():
     n1 = [Dev("DN1", "n", 1.5, 0.6, "VSS", "VSS", "VSS"),
           Dev("XM5", "n", 1.5, 0.6, "OS", "OR", "VSS"),
           Dev("XMR1", "n", 0.42, 0.15, "OS", "STBB", "VSS"),
-          Dev("XMR3", "n", 0.42, 1.0, "XS", "STBB", "VSS"),
-          Dev("XMR4", "n", 0.42, 1.0, "XR", "STBB", "VSS", flip=True),
+          Dev("XMR3", "n", 0.42, 0.15, "XS", "STBB", "VSS"),
+          Dev("XMR4", "n", 0.42, 0.15, "XR", "STBB", "VSS", flip=True),
           Dev("XMR2", "n", 0.42, 0.15, "OR", "STBB", "VSS", flip=True),
           Dev("XM6", "n", 1.5, 0.6, "OR", "OS", "VSS", flip=True),
           Dev("DN2", "n", 1.5, 0.6, "VSS", "VSS", "VSS", flip=True)]
     # logic: one column an N/P pair, the OS path left, the OR path right;
-    # the strobe inverter's PMOS is two series pieces flanking its NMOS
     cols = [("XMC1", "XMC2", "OS", "OSN", "OSN"),      # (N, P, gate, N drain, P near)
             ("XMC3", "XMC4", "OSN", "OSP", "OSP"),
             ("XMA3", "XMA1", "OSP", "Q", "NA"),
             ("XMA4", "XMA2", "QB", "Q", "Q"),
             ("XMO3", "XMO4", "Q", "QD", "QD"),
-            (None, "XMI2a", "STB", None, "NI"),
-            ("XMI1", None, "STB", "STBB", None),
-            (None, "XMI2b", "STB", None, "STBB"),
+            ("XMI1", "XMI2", "STB", "STBB", "STBB"),
             ("XMO1", "XMO2", "QB", "CMP", "CMP"),
             ("XMB4", "XMB2", "Q", "QB", "QB"),
             ("XMB3", "XMB1", "ORP", "QB", "NB"),
             ("XMD3", "XMD4", "ORN", "ORP", "ORP"),
             ("XMD1", "XMD2", "OR", "ORN", "ORN")]
     wn = {"XMO1": 0.84, "XMO3": 0.84}
-    wp = {"XMO2": 1.2, "XMO4": 1.2, "XMI2a": 0.42, "XMI2b": 0.42}
-    lp = {"XMI2a": 10.0, "XMI2b": 10.0}
-    far_p = {"XMA2": "NA", "XMB2": "NB", "XMI2b": "NI"}
+    wp = {"XMO2": 1.2, "XMO4": 1.2}
+    lp = {}
+    far_p = {"XMA2": "NA", "XMB2": "NB"}
     n2, p3, colw = [], [], []
     x = None
     pairs = []
@@ -248,7 +245,7 @@ def draw():
     hN2 = row_height(n2)
     yL = yN2 + hN2 + 0.4
     ystubL, tyL, shL, topL = channel_geometry(
-        d, stL_b, stL_t, ends(stL_b + stL_t), yL, trunk["VSS"], order=["OS+OR", "OSN+Q+ORP", "OSP+QB+ORN", "NA+QD+STB+CMP", "NI+NB", "shield", "STBB"])
+        d, stL_b, stL_t, ends(stL_b + stL_t), yL, trunk["VSS"], order=["OS+OR", "OSN+Q+ORP", "OSP+QB+ORN", "NA+QD+STB+CMP", "NB", "shield", "STBB"])
     fill_ystub(ystub, ystubL)
     draw_row(d, n2, "up", yN2, "VSS", ystub)
     yP3 = topL + 0.4

@@ -2,8 +2,7 @@
 .subckt strongarm VOS VOR STB CMP VDD VSS
 * strobe inverter: STBB drives the tail and the reset switches
 XMI1 STBB STB VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum
-XMI2a NI STB VDD VDD sky130_fd_pr__pfet_01v8 L=10 W=0.42 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ weak, 0.42/20 in two pieces: a slow STBB rise, a soft reset for VTGT's kick
-XMI2b STBB STB NI VDD sky130_fd_pr__pfet_01v8 L=10 W=0.42 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ second piece (bin L 8-20; one 20 um piece breaks the n-well tap distance)
+XMI2 STBB STB VDD VDD sky130_fd_pr__pfet_01v8 L=0.3 W=0.84 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ 2x for a balanced edge; L 0.3: under 1 pA off at ff, 70 C (20 nA at 0.15)
 * clocked tail
 XMT T STBB VDD VDD sky130_fd_pr__pfet_01v8 L=2.5 W=0.42 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ long: T rises over ns, a softer kick on the followers
 * input pair: common-centroid quad, strips A B and B A, two fingers a side (bin L 2-4, W 7-100)
@@ -19,8 +18,8 @@ XM6 OR OS VSS VSS sky130_fd_pr__nfet_01v8 L=0.6 W=1.5 as=0.435 ad=0.435 ps=3.58 
 * reset switches (STB low)
 XMR1 OS STBB VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum: ns to reset ~10 fF
 XMR2 OR STBB VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum
-XMR3 XS STBB VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=0.42 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ L 1: XS falls slower (VTGT's kick); small gate: little charge at the decision edge
-XMR4 XR STBB VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=0.42 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ matched to XMR3
+XMR3 XS STBB VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum: no memory on the pair's drains
+XMR4 XR STBB VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ matched to XMR3
 * buffers: two inverters on each latch output
 XMC1 OSN OS VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum: the only load on OS, whatever the SR latch holds
 XMC2 OSN OS VDD VDD sky130_fd_pr__pfet_01v8 L=0.3 W=0.84 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ 2x for a balanced edge

@@ -3,7 +3,12 @@
 Why each block of the column is built as it is, for a colleague taking the
 IP. The sizes and their one-line reasons stand beside the devices in
 `netlist/`; the layout of each block is `layout/BLOCK.py`. Figures name the
-run that made them.
+run that made them. The block figures below were made while each block was
+drawn, on the work committed as fd49158: CONFIG in a command is a copy of
+signoff/channel.toml, and CORECONFIG one of signoff/skim_core.toml, in which
+only the cells that the run names were drawn (the others still schematics).
+The signed-off figures, with every cell drawn, are the README's and the
+datasheet's.
 
 ## di_input
 
@@ -61,10 +66,9 @@ circuit gave 0.267 pF above 1 MHz, where DET no longer follows.
 | input change, INT 0.6-1.4 V (pA, row <= 250) | 182.4 | 197.5 | 166.3 | frontend |
 | gate capacitance on VTGT, 1 kHz (pF) | 0.237 | 0.239 | 0.238 | frontend |
 
-Runs: `signoff sim build/h1/h1_channel.toml frontend --corner C --out
-build/h1/runs/frontend-C` (signoff/channel.toml with the drawn di_input and
-integrator; strongarm, reset_ref and bias as schematics), on the uncommitted
-tree over commit be8d62f; 66-69 CPU-seconds a corner.
+Runs: `signoff sim CONFIG frontend --corner C` (signoff/channel.toml with the drawn di_input and
+integrator; strongarm, reset_ref and bias as schematics), on the work
+committed as fd49158; 66-69 CPU-seconds a corner.
 
 <!-- skim -->
 
@@ -125,7 +129,7 @@ follower's pole above the loop's crossing:
 | figure | tt | slow_cold | fast_hot | run |
 |---|---|---|---|---|
 | start-up, worst case (us), 305 kohm | 77.5 | 81.5 | 84.5 | README's CI run at 865d03c |
-| start-up, worst case (us), 203 kohm | 73.9 | 76.5 | 76.4 | `signoff sim signoff/channel.toml startup --corner C` on the extracted core, tree of commit be8d62f with the 203 kohm tail |
+| start-up, worst case (us), 203 kohm | 73.9 | 76.5 | 76.4 | `signoff sim signoff/channel.toml startup --corner C` on the extracted core, the work committed as fd49158 |
 | loop phase margin (deg), 305 kohm | 66.5 | 67.3 | 66.1 | README's CI run at 865d03c |
 | loop phase margin (deg), 203 kohm | 67.6 | 68.3 | 67.3 | `signoff sim ... sink_loop --corner C`, same tree |
 | the sink's own VDD current (uA), 203 kohm | 2.25 | 2.24 | 2.26 | startup's sink_idd_na, same runs |
@@ -251,10 +255,10 @@ Centroids of R, F and A are all at r2 c13.
      r4     d   A   R   F   R   R   F   R   F   R   R   F  S4  LU B1b  Hb  S2   R   F   R   R   F   R   F   R   R   F   A   d
      r5     d   d   d   d   d   d   d   d   d   d   d   d   d   d   d   d   d   d   d   d   d   d   d   d   d   d   d   d   d
 
-Figures of the extracted array (`signoff sim build/h3/h3_core.toml codesweep --corner C`
+Figures of the extracted array (`signoff sim CORECONFIG codesweep --corner C`
 and `... sink_flat --corner C`, a scratch copy of signoff/skim_core.toml on
 the GDS drawn from layout/mirror_array.py and layout/skim_sink.py, on the
-uncommitted tree over commit be8d62f):
+work committed as fd49158):
 
 | figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
@@ -351,10 +355,9 @@ model integrates the PSDs through the 2 ms window.
 | trimmed code at 55 nA | 225 | 228 | 221 | noise |
 | output noise, total_mv (mV, row <= 5) | 3.345 | 3.031 | 3.710 | noise |
 
-Runs: `signoff sim build/h1/h1_channel.toml BENCH --corner C --out
-build/h1/runs/BENCH-C` (signoff/channel.toml with the drawn di_input and
-integrator; strongarm, reset_ref and bias as schematics), on the uncommitted
-tree over commit be8d62f; frontend 66-69, noise 36-46 CPU-seconds a corner.
+Runs: `signoff sim CONFIG BENCH --corner C` (signoff/channel.toml with the drawn di_input and
+integrator; strongarm, reset_ref and bias as schematics), on the work
+committed as fd49158; frontend 66-69, noise 36-46 CPU-seconds a corner.
 
 ## reset_ref
 
@@ -436,13 +439,13 @@ is the join above the cell. Port order: VTGT VRST FBO FBI IBOTA VDD VSS.
 
 | figure | tt | slow_cold | fast_hot | run |
 |---|---|---|---|---|
-| phase margin, worse of switch on/off (deg) | 77.06 | 78.15 | 76.31 | `signoff sim build/h3/h3_channel.toml stability --corner C` (extracted reset_ref, schematic bias) |
+| phase margin, worse of switch on/off (deg) | 77.06 | 78.15 | 76.31 | `signoff sim CONFIG stability --corner C` (extracted reset_ref, schematic bias) |
 | phase margin, switch off (deg) | 79.19 | 80.26 | 78.39 | same |
 | unity-gain frequency, switch on (kHz) | 31.3 | 29.3 | 32.7 | same |
 | DC gain (dB) | 72.7 | 70.1 | 70.7 | same |
 | VRST (V) | 1.3995 | 1.3995 | 1.3992 | same |
 | block supply current (uA) | 0.703 | 0.685 | 0.730 | same |
-| settling to 1 mV after a reset, worst (us) | 17.6 | 19.3 | 16.3 | `signoff sim build/h3/h3_channel.toml resetref --corner C` |
+| settling to 1 mV after a reset, worst (us) | 17.6 | 19.3 | 16.3 | `signoff sim CONFIG resetref --corner C` |
 | VRST dip from INT = 0 (mV) | 189.5 | 170.3 | 202.6 | same |
 | VRST rise from INT = 1.95 V (mV) | 84.4 | 83.6 | 84.6 | same |
 | kick on VTGT (uV) | 76 | 59 | 99 | same |
@@ -514,14 +517,14 @@ was 24 fC out and 25 fC back at the rise and 66 fC out and 66 fC back at the
 fall: the net is under 1 fC, so a strobe leaves no charge on the line, but
 its fall moves 66 fC each way within ~10 ns.
 
-The fall is now soft: the strobe inverter's PMOS (STBB's rising edge) is
-weak, 0.42/20 drawn as two 0.42/10 pieces in series (a slow STBB rise),
-and the switches on the pair's drains are 0.42/1 (XS and XR fall
+A soft fall was tried, and taken back (below): the strobe inverter's PMOS
+(STBB's rising edge) weak, 0.42/20 drawn as two 0.42/10 pieces in series (a slow STBB rise),
+and the switches on the pair's drains 0.42/1 (XS and XR fall
 more slowly, and are still reset within 1 us of a 62.5 us phase). The
 decision edge (STBB falling, through the NMOS) is untouched. At tt,
 schematic, the fall's dip on VTGT went from 383 to 64 mV and its charge from
 66 to 41 fC each way; the rise is unchanged (8.4 mV, 24 fC); the offset
-moved from 1.63 to 1.52 mV (the schematic runs of the kept sizes had the
+moved from 1.63 to 1.52 mV (the schematic runs of these sizes had the
 PMOS as one 0.42/20 device, before it was split for the layout). The price is a short crowbar through the tail
 while STBB crosses: the strobe's supply charge over a frame went from
 0.00035 to 0.00039 uA. Scratch runs at tt (one strobe, 5 ns steps) on the
@@ -541,7 +544,7 @@ way there:
 | 0.42/10 | 0.42/2 | 79 mV | 41 fC |
 | 0.42/6 | 0.42/4 | 80 mV | 39 fC |
 | 0.42/6 | 0.42/8 | 56 mV | 36 fC |
-| 0.42/20 (kept) | 0.42/1 (kept) | 63 mV | 41 fC |
+| 0.42/20 (tried) | 0.42/1 (tried) | 63 mV | 41 fC |
 
 The 0.42/8 drain switches, best on the schematic, were dropped: at the
 decision edge their 3.4 um2 gates pushed XS and XR to -0.5 V (extracted,
@@ -559,22 +562,37 @@ the n-well tap distance (Magic's LU.3), hence the two pieces.
 | q_vtgt_fall_out_fc, schematic, switches 0.42/8 and PMOS 0.42/6 | 36.2 | 26.6 | 46.5 |
 | offset_mv, schematic, old sizes | 1.63 | 0.44 | 4.09 |
 | offset_mv, schematic, switches 0.42/8 and PMOS 0.42/6 | 1.05 | 0.28 | 2.99 |
-| kick_vtgt_fall_mv, schematic, kept sizes (PMOS as one piece) | 64.5 | | |
-| kick_vtgt_fall_mv, extracted, kept sizes | 21.5 | 15.5 | 32.7 |
-| q_vtgt_fall_out_fc, extracted, kept sizes | 31.9 | 23.5 | 40.4 |
-| offset_mv, extracted, kept sizes | 2.52 | 1.30 | 4.48 |
+| kick_vtgt_fall_mv, schematic, soft-fall sizes (PMOS as one piece) | 64.5 | | |
+| kick_vtgt_fall_mv, extracted, soft-fall sizes | 21.5 | 15.5 | 32.7 |
+| q_vtgt_fall_out_fc, extracted, soft-fall sizes | 31.9 | 23.5 | 40.4 |
+| offset_mv, extracted, soft-fall sizes | 2.52 | 1.30 | 4.48 |
 
-Runs: `signoff sim build/h2/h2_channel.toml comparator --corner C` on the
-uncommitted tree over commit be8d62f (extraction of build/h2/gds/strongarm.gds,
+Runs: `signoff sim CONFIG comparator --corner C` on the
+work committed as fd49158 (extraction of the drawn strongarm,
 schematic integrator); the schematic rows the same with `--schematic` and a
 scratch copy of the netlist.
+
+**Taken back.** The comparator bench passed with the soft fall at every
+corner, but the whole channel did not: in `signoff sim signoff/channel.toml
+channel --corner tt --at ped_na=50` (the work committed as fd49158, every
+cell drawn) CMP read 0 at V(INT) = 1.018 and 1.111 V and the search ended on
+code 141 with 142 mV of error; at slow_cold, 55 nA, 138 mV; at tt, 45 nA,
+267 mV. The same run with the earlier netlist as the strongarm's schematic
+decided right (code 144 after five frames, as the search should), and with
+the soft-fall netlist as its schematic read CMP = 1 at V(INT) = 0.07 V in
+every frame. The cause was not established; the channel drives STB through
+the logic's kit cells and the bench through one buf_1, and a slow STBB rise
+leaves the latch powered while its outputs are pulled down. The strobe
+inverter is back at 0.84/0.3 and the drain switches at 0.42/0.15, so VTGT
+takes the fall's kick as before (the datasheet gives its charge per strobe
+and the DI gate's capacitance, from which a row's VTGT driver is sized).
 
 **Mismatch on the extraction.** 10 samples, seed 1 (the same draws at both
 corners), every sample's four sign checks and hold checks right:
 
 | figure | tt | slow_cold | run |
 |---|---|---|---|
-| offset at INT, mean of the samples (mV) | 1.35 | 0.42 | `signoff sim build/h2/h2_channel.toml comparator -j 1 --corner C --samples 10 --seed 1` |
+| offset at INT, mean of the samples (mV) | 1.35 | 0.42 | `signoff sim CONFIG comparator -j 1 --corner C --samples 10 --seed 1` |
 | offset at INT, sigma (mV) | 3.00 | 2.76 | same |
 | largest offset magnitude of the samples (mV) | 6.56 | 5.75 | same |
 
@@ -696,8 +714,8 @@ block has no device on VSS, and the port keeps the channel's pin order.
 
 | figure | value | run |
 |---|---|---|
-| size | 61.03 x 9.10 um, 555 um2 | `$PYTHON_EXE layout/draw.py build/h2/gds bias` |
-| DRC (KLayout, Magic), LVS | clean, matched | `signoff run build/h2/h2_drcb.toml --only drc,lvs` |
+| size | 61.03 x 9.10 um, 555 um2 | `make layout` |
+| DRC (KLayout, Magic), LVS | clean, matched | `signoff run signoff/front_end.toml --only drc,lvs` |
 | mirror ratio over corners | 23.9-24.2 | schematic, from the block's earlier header (run not named there) |
 
 ## The model

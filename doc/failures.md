@@ -348,7 +348,7 @@ Figures from `signoff sim` of each bench at the named corner (runs for commit 7b
 
 Found while drawing di_input, the integrator, the StrongARM, the bias and
 the reset reference, each by `signoff run --only drc,lvs` or `signoff
-extract` on a configuration listing the cell (work over commit be8d62f).
+extract` on a configuration listing the cell (the work committed as fd49158).
 
 - **The followers extracted as standard nfet_01v8.** Cause: the shared
   transistor primitive draws no low-threshold layer. Fix: an lvtn box over
@@ -398,8 +398,18 @@ extract` on a configuration listing the cell (work over commit be8d62f).
 - **VTGT dipped 383 mV at the strobe's fall (tt, schematic, review G5).**
   Cause: the fast reset of XS and XR pulled the fully-on pair's channel
   charge out through VOR, which reaches VTGT through the replica follower's
-  gate. Fix: a weak strobe-inverter PMOS (0.42/20, slow STBB rise) and
-  0.42/1 drain switches; the decision edge is untouched. A 0.42/8 switch
-  (56 mV) was refused: its gate charge pushed XS and XR to -0.5 V at the
-  decision edge. One 0.42/20 PMOS broke Magic's LU.3 tap distance: it is
-  drawn as two 0.42/10 pieces.
+  gate. Tried: a weak strobe-inverter PMOS (0.42/20, slow STBB rise) and
+  0.42/1 drain switches: 21.5 mV at tt on the comparator bench, offset row
+  met. A 0.42/8 switch (56 mV) had been refused: its gate charge pushed XS
+  and XR to -0.5 V at the decision edge.
+- **With that soft fall the whole channel mis-decided: CMP 0 at V(INT) =
+  1.018 and 1.111 V, code 141 and 142 mV of error at tt, 50 nA; 267 mV at
+  tt, 45 nA; 138 mV at slow_cold, 55 nA** (`signoff run
+  signoff/channel.toml` on the work committed as fd49158). The comparator
+  bench had passed at every corner. The earlier netlist as the strongarm's
+  schematic decided right in the same run; the soft-fall netlist as its
+  schematic read CMP = 1 at 0.07 V. Cause not established (a slow STBB rise
+  leaves the latch powered while its outputs are pulled down, and the
+  channel drives STB through the logic's kit cells, not the bench's buf_1).
+  Fix: the strobe inverter back at 0.84/0.3 and the drain switches at
+  0.42/0.15; the kick on VTGT stays, recorded with its charge.
