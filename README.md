@@ -46,123 +46,89 @@ numpy and scipy). Why each block is built as it is: `doc/design.md`.
 
 ## Results
 
-Every figure below is from `signoff run` on both configurations
-(signoff/channel.toml, signoff/skim_core.toml) inside `.ci/run` on a clean
-clone at commit 865d03c on 2026-12-23 (the 16 kHz frame clock): **SIGNOFF
-PASS** for both, unless the row names another run. signoff/pending holds
-only the drawn front end's rows and parts (its blocks are not drawn yet and
-its configuration, signoff/front_end.toml, does not exist, so nothing runs
-them). "extracted" means
-the skimming core (skim_sink, mirror_array) simulated from its drawn
-layout's extraction with the other blocks' schematics; "schematic" the
-blocks' SPICE netlists with junction areas and estimated wire loads;
-"model" model/ over figures of transistor runs at the same corner. (signoff
-labels a row "schematic" when any of its cells is one.) Corners: tt (1.8 V,
-27 C); slow_cold (ss, 1.62 V, 0 C, res and cap high); fast_hot (ff, 1.98 V,
-70 C, res and cap low). The datasheet, `doc/datasheet.md`, gathers the
-characteristics and plots.
+Every figure below is from `.ci/run` on a clean clone at commit 07de5eb on
+2026-12-23, with an empty HOME on this project's 8-core machine:
+`signoff run` on the three configurations (signoff/channel.toml,
+signoff/front_end.toml, signoff/skim_core.toml), **SIGNOFF PASS** for each,
+unless a row names another run. Every block is simulated from its drawn
+layout's extraction ("extracted"); "model" is model/ over figures of
+transistor runs at the same corner (signoff labels a channel row "on the
+schematic" because the kit's logic cells between the logic and the analog
+blocks are the kit's netlists). Corners: tt (1.8 V, 27 C); slow_cold (ss,
+1.62 V, 0 C, res and cap high); fast_hot (ff, 1.98 V, 70 C, res and cap
+low). The datasheet, `doc/datasheet.md`, gathers the characteristics.
 
-| row | bound | figure (worst, where) | from | state |
+| row | bound | figure (worst, where); tt, slow_cold, fast_hot | from | state |
 |---|---|---|---|---|
-| error_after_trim | <= 100 mV, every corner, 45/50/55 nA | 16.5 mV (tt ped_na=55); 1.8 to 16.5 over the 9 points | extracted core, other blocks schematic; whole channel, search acting | met |
-| error_after_trim_stretch | <= 50 mV (stretch) | 16.5 mV (tt ped_na=55) | same | met |
-| channel_tt | <= 100 mV, tt, 50 nA | 15.0 mV | same | met |
-| skim_flatness | <= 250 pA, every corner | 44.6 pA (slow_cold); 39.0, 44.6, 31.3 at tt, slow_cold, fast_hot | extracted | met |
-| skim_flatness_extracted | <= 250 pA, every corner (skim_core) | 44.6 pA (slow_cold); 39.0, 44.6, 31.3; with zero DRC errors (KLayout and Magic) and an LVS match on both cells, the layout fault caught | extracted | met |
-| trim_span_low_extracted | <= 44.85 nA at code 0, every corner (skim_core) | 41.78 nA (fast_hot); 41.65, 41.55, 41.78 | extracted array, bench codesweep | met |
-| trim_span_high_extracted | >= 56.0 nA at code 255, every corner (skim_core) | 57.20 nA (slow_cold); 57.35, 57.20, 57.53 | same | met |
-| sink_startup | <= 100 us, every corner | 84.5 us (fast_hot); 77.5, 81.5, 84.5 | extracted | met |
-| sink_loop_stability | >= 60 deg, every corner | 66.1 deg (fast_hot); 66.5, 67.3, 66.1 | extracted | met |
-| reset_ref_stability | >= 60 deg, every corner | 77.3 deg (fast_hot); 78.0, 79.0, 77.3 | schematic | met |
-| supply_current | <= 8 uA, tt | 3.17 uA | extracted core, other blocks schematic | met |
-| output_noise | <= 5 mV rms, every corner | 3.87 mV (fast_hot); 3.47, 3.13, 3.87; an estimate from .noise | model over .noise of the extracted core and the input | met |
-| mismatch_yield | >= 0.96 of 50 samples, slow_cold | 1.00 (50 of 50 within 100 mV; error median 8.9, max 31.2 mV, sample 22 with a 2.5 mV offset; offsets' sigma 2.8 mV) | model over each sample's transistor runs (extracted core) | met |
-| model_agreement | <= 20 mV, tt and slow_cold | 1.06 mV (tt); 0.92 at slow_cold; 8 codes around the trimmed one at 50 nA | model against transistor frames (extracted core) | met |
-| logic_bench | 0 failures | 0 of 421,003 checks, 235 searches | Icarus, around the channel's behavioural model | met |
-| logic_reset | 0 unknown outputs | 0 (1,896 samples, from X everywhere) | Icarus | met |
-| flow_routed | 0 violations | 0 (routing DRC 0, antenna 0) | stock OpenROAD flow, sky130hd | met |
-| flow_slack_slow, flow_slack_fast | >= 0 ns, 5% derate | 0.153 ns, 0.0745 ns (hold, removal of the reset synchroniser's output; setup over 12 us) | same | met |
+| error_after_trim | <= 100 mV, every corner, 45/50/55 nA | 30.1 mV (fast_hot, 50 nA); 0.9 to 30.1 over the 9 points | extracted, whole channel, search acting | met |
+| error_after_trim_stretch | <= 50 mV (stretch) | 30.1 mV | same | met |
+| channel_tt | <= 100 mV, tt, 50 nA | 0.9 mV (code 144) | same | met |
+| skim_flatness, skim_flatness_extracted | <= 250 pA, every corner | 44.7 pA (slow_cold); 39.1, 44.7, 31.4 | extracted | met |
+| trim_span_low_extracted | <= 44.85 nA at code 0 | 41.76 nA (fast_hot); 41.63, 41.53, 41.76 | extracted array, codesweep | met |
+| trim_span_high_extracted | >= 56.0 nA at code 255 | 57.18 nA (slow_cold); 57.32, 57.18, 57.51 | same | met |
+| sink_startup | <= 100 us, every corner | 75.6 us (fast_hot); 73.8, 74.2, 75.6 | extracted | met |
+| sink_loop_stability | >= 60 deg, every corner | 67.3 deg (fast_hot); 67.6, 68.3, 67.3 | extracted | met |
+| reset_ref_stability, reset_ref_stability_extracted | >= 60 deg, every corner | 76.3 deg (fast_hot); 77.1, 78.2, 76.3 | extracted | met |
+| supply_current, supply_current_extracted | <= 8 uA, tt | 3.90 uA | extracted, every block | met |
+| output_noise, output_noise_extracted | <= 5 mV rms, every corner | 3.71 mV (fast_hot); 3.34, 3.03, 3.71 | model over .noise on the extraction | met |
+| input_flatness_extracted | <= 250 pA, every corner | 197.5 pA (slow_cold); 182.4, 197.5, 166.3 | extracted input, frontend | met |
+| comparator_offset_extracted | <= 15 mV, every corner | 5.67 mV (fast_hot); 3.09, 1.52, 5.67 | extracted StrongARM and followers, comparator | met |
+| mismatch_yield | >= 0.96 of 50 samples, slow_cold | 1.00 (50 of 50; error median 10.7, max 29.3 mV) | model over each sample's extracted blocks | met |
+| model_agreement | <= 20 mV, tt and slow_cold | 0.98 mV; 0.71 at the other corner | model against extracted frames | met |
+| logic_bench, logic_reset | 0 failures, 0 unknown outputs | 0, 0 | Icarus | met |
+| flow_routed, flow_slack_slow, flow_slack_fast | 0 violations, >= 0 ns | 0; 0.153 ns, 0.0745 ns | stock OpenROAD flow, sky130hd | met |
 
-The four planted faults are caught (same run): a reference unit drawn on
-the SUMX bus (LVS, skim_core), the reset reference's Miller capacitors
-written to ground (reset_ref_stability), C_int's plates drawn at a quarter
-of their area (output_noise, the model's row) and the thermometer decoder
-off by one (logic_bench).
+The planted faults are caught (same run): a reference unit drawn on the
+SUMX bus and a signal-tail finger drawn on the replica's drain (LVS), the
+reset reference's Miller capacitors on VSS in its netlist and layout alike
+(reset_ref_stability), C_int's plates at a quarter of their area in its
+netlist and layout alike (output_noise) and the thermometer off by one
+(logic_bench).
 
-The search at tt, 50 nA (the same run, the channel bench's log; `make trim`
-prints each frame as the run reaches it, then this table):
+Final codes (same run): tt 63 / 144 / 225, slow_cold 65 / 147 / 228,
+fast_hot 59 / 140 / 222 for 45 / 50 / 55 nA. What moved against the
+channel of the last landing (skimming core drawn, the front end's
+schematics with estimated wire loads, CI at 865d03c): the error after
+trim's worst point from 16.5 to 30.1 mV (fast_hot, 50 nA: the run frame
+ends within its step, and the half-LSB leg is now 0.4 LSB, below);
+channel_tt from 15.0 to 0.9 mV; start-up from 84.5 to 75.6 us and the sink
+loop's margin from 66.1 to 67.3 deg (the follower's tail, review G6); the
+supply from 3.17 to 3.90 uA (the same tail); the reset reference's margin
+from 77.3 to 76.3 deg; noise from 3.87 to 3.71 mV; the comparator's
+offset at fast_hot from 3.78 (systematic, schematic) to 5.67 mV; VTGT's
+largest dip at a strobe 109-234 mV (150-325 before). The trim's code steps
+are now 56.1-68.5 pA at tt, 55.7-70.1 at slow_cold and 56.8-65.4 at
+fast_hot (48.3-64.8 pA at tt before, review G3); the half-LSB leg fell
+from 33 to 25 pA.
 
-| frame | role | code | V(INT) at the strobe | CMP |
-|---|---|---|---|---|
-| 1 | run (half-LSB on) | 128 | 1.7141 V | 1 |
-| 2 | search (half-LSB off) | 128 | 1.7178 V | 1 |
-| 3 | search | 192 | 0.0718 V | 0 |
-| 4 | search | 160 | 0.2523 V | 0 |
-| 5 | search | 144 | 0.9902 V | 0 |
-| 6 | search | 136 | 1.3709 V | 1 |
-| 7 | search | 140 | 1.1826 V | 1 |
-| 8 | search | 142 | 1.0867 V | 1 |
-| 9 | search | 143 | 1.0391 V | 1 |
-| 10 | run (half-LSB on) | 143 | 1.0150 V | 1 (15.0 mV above the target: code 144 would end ~33 mV under it) |
+## The drawn column
 
-The 64 kHz clock of the runs before (`signoff sim signoff/channel.toml
-channel --corner tt --at ped_na=50` on a clone of commit 8e0d067, run beside
-the same command at 6be9513) gave the same codes with V(INT) within 0.6 mV
-at every strobe (14.6 mV in the run frame); DONE now rises at 19.92 ms
-(19.02 then), since a frame is 2.1875 ms (35 cycles of 62.5 us) against
-2.094.
+![the seven drawn cells: skim_sink, integrator, di_input, strongarm, reset_ref and bias on the left from the top, mirror_array on the right](doc/layout.png)
 
-Final codes over the corners and pedestals (same run): tt 62 / 143 / 225, slow_cold 65 / 146 / 228, fast_hot 59 / 140 / 221 for 45 / 50 / 55 nA (the same as with the 64 kHz clock), so the trim range's ends are not reached; the largest V(DET) over a run 1.924 V (slow_cold, 55 nA, under the plan's 1.95 V; review F6), the DI's largest V_SD 1.84 V, and the strobes' largest dip of VTGT 150-325 mV, at the strobe's fall after the decision (review F3).
+Each block is drawn by its own klayout.db script on shared primitives
+(`layout/BLOCK.py`, `layout/prims.py`; `make layout`, the picture by `make
+layout-png`), with the matching each needs; `doc/design.md` gives each
+layout's reasons. Areas are signoff's `CELL.area_um2` (the bounding box),
+from `signoff run signoff/front_end.toml` in the CI run named under
+Results:
 
-Block figures beside the rows. tt from the CI run above (`make
-review-runs`); slow_cold and fast_hot from `make review-runs
-REVIEW_CORNERS="slow_cold fast_hot"` in that clean clone of 865d03c (the
-comparator bench now strobes for 62.5 us cycles; every figure below came
-out as at commit 7b53daf); the offset's sigma from `signoff sim
-signoff/channel.toml comparator --samples 40 --seed 1` at tt and slow_cold
-at commit 7b53daf (the same netlists, the bench's 15.625 us strobes), not
-run again. tt / slow_cold / fast_hot:
+| cell | size (um) | area (um2) | matching and shielding drawn |
+|---|---|---|---|
+| di_input | 28.80 x 48.00 | 1,383 | eight 25/5 fingers on one strip in one n-well on DET, an n+ guard ring on DET; INT's four drain strips each shared by two fingers (40 um2 of junction) |
+| skim_sink | 82.00 x 85.10 | 6,978 | output and reference tops interdigitated (A B B A A B B A A B), the dump top below; all under C_D's 80 x 80 um MIM, whose met3 plate on VSS shields INT from D |
+| mirror_array | 92.25 x 385.81 | 35,590 | the 5 x 27 common-centroid unit grid with a ring of dummies, tap strips between the columns, the 40 steering switches in a bank at the foot |
+| integrator | 48.14 x 30.90 | 1,487 | C_int's two plates side by side, nothing above INT's top plates; followers D A A B B B B A A D on one strip, tails D C A B B A C D, the reset switch at the node's corner away from VOS |
+| strongarm | 40.43 x 43.97 | 1,778 | the input pair as a two-strip common-centroid quad (A B / B A) with dummy strips; the latch rows mirrored about the pair's axis with end dummies; STBB on a top track over a VSS shield, the logic on the far side from VOS and VOR |
+| reset_ref | 109.22 x 131.26 | 14,336 | input pair and LVT load as A B B A quads; the divider as seven 14-strip units B B T B T B B with two dummy strips at each end; the 14 MIM units over the divider, their met3 plates one VRST plane |
+| bias | 61.03 x 9.10 | 555 | sixteen identical units in one row between end dummies, the diode's chain symmetric about the row's centre and the outputs interleaved round it |
+| the column | | 62,108 | the sum of the seven; the routing between them is not drawn |
 
-| bench | figure | tt | slow_cold | fast_hot |
-|---|---|---|---|---|
-| comparator | sign at +25 / -25 mV, INT at 1.9 / 0.1 V | 1 0 1 0 | 1 0 1 0 | 1 0 1 0 |
-| comparator | systematic offset at INT, followers and StrongARM (mV) | 1.57 | 0.44 | 3.78 |
-| comparator | offset's sigma at INT over 40 mismatch samples (mV; review F2: <= 4) | 2.67 | 2.36 | not run |
-| comparator | kick on VTGT at STB rise / fall, bench VTGT alone (mV) | 7.3 / 324 | 3.3 / 208 | 13.4 / 429 |
-| frontend | V_DET (V), 50 nA | 1.795 | 1.866 | 1.694 |
-| frontend | DI V_SD at INT 1.4 V / at INT 0.05 V (V) | 0.39 / 1.74 | 0.47 / 1.81 | 0.29 / 1.64 |
-| codesweep | LSB, largest / smallest step (pA) | 61.6, 64.8 / 48.3 | 61.4, 66.4 / 48.5 | 61.8, 66.8 / 44.1 |
-| codesweep | b3, b2, b1, b0, half-LSB legs (pA) | 487, 248, 127, 64.7, 33.0 | 485, 247, 126, 64.3, 32.9 | 490, 251, 129, 66.8, 34.9 |
-| codesweep | skim at code 0 / 255, half-LSB off (nA; the trim span rows) | 41.65 / 57.35 | 41.55 / 57.20 | 41.78 / 57.53 |
-| codesweep | I(255) / IREF | 1.147 | 1.144 | 1.151 |
-| resetref | INT within 1 mV of VRST after the switch closes (us) | 17.2 | 18.8 | 15.9 |
-
-The crossings of the specification's ranges (slow and cold at 1.98 V, fast
-and hot at 1.62 V, passives against transistors) are recorded in
-`doc/crossings.md`: every block worked and met its rows at all four, the
-channel trimmed 55 nA at ff, 70 C, 1.62 V to 9.3 mV (the 16 kHz clock,
-commit 6be9513).
-
-## The drawn core
-
-![the drawn core: skim_sink (left) and mirror_array (right)](doc/layout.png)
-
-`layout/draw.py` draws both cells with klayout.db (`make layout`; the
-picture by `make layout-png`). mirror_array, 92.25 x 385.81 um: the 5 x 27
-unit grid in the common-centroid order that netlist/mirror_array.spice
-writes down, each unit a column of its three 19 um pieces, a ring of
-dummies on VSS, p+ tap strips between the columns, the 40 steering
-switches in a bank below the ring with the control lines leaving at the
-foot, over 20 um from any gate-line metal. skim_sink, 82.00 x 85.10 um: the
-output and reference tops interdigitated in 2-finger units (ABBAABBAAB),
-the dump top at the foot of the same stack, the native follower, the
-res_high_po tail in nine 33.89 um strips, C_D as one 80 x 80 um MIM whose
-met3 bottom plate on VSS shields INT from D. Signed off by `signoff run
-signoff/skim_core.toml` (same CI run): zero DRC errors in KLayout's deck and in Magic, LVS matched on both cells, skim_flatness_extracted 39.0 / 44.6 / 31.3 pA at tt / slow_cold / fast_hot, the planted layout fault (one reference unit drawn on the SUMX bus, tests/faults/array_unit_on_wrong_bus.patch) caught by LVS: SIGNOFF PASS. Extracted wiring (build/
-extracted, a run at commit 4b093ac): 1.99 pF on the gate line VG (the
-units' poly and met1 straps; the old estimate was 50 fF), 0.63 pF on D,
-0.21 pF on SUMX; INT couples 11.5 fF to VG inside the output top (its
-drain beside its gate) and 0.5 fF to D.
+Every cell has zero DRC errors in KLayout's deck and in Magic and matches
+its schematic in LVS (signoff/skim_core.toml and signoff/front_end.toml).
+The planted layout faults are caught by LVS: one reference unit of the
+array drawn on the SUMX bus (tests/faults/array_unit_on_wrong_bus.patch)
+and one of the signal tail's fingers drawn on the replica's drain
+(tests/faults/tail_finger_on_replica.patch).
 
 ## Use
 
@@ -214,22 +180,23 @@ review's block benches at every corner), `make crossings` (the crossings,
 outside CI, recorded in doc/crossings.md), `make logic` (the logic's
 self-checking bench and reset test), `make flow` (the stock OpenROAD flow
 on the logic, products in build/flow/work), `make plots` (the datasheet's
-plots from the run folders of `make signoff` and `make review-runs`).
+plots from the run folders of `make signoff`).
 
 ## Sign-off
 
 The project needs the `signoff` command, the machine's sign-off tool.
 `make signoff` runs `signoff run` on each configuration in signoff/:
 `signoff/channel.toml` (kind models: every row of the channel, each bench at
-the specification's corners, the core from its layout) and
-`signoff/skim_core.toml` (kind analog: the drawn sink and array, DRC in
-KLayout's deck and Magic, LVS, the flatness row and the trim span's two
-rows on the extraction, and the planted layout fault). Each includes an
-equal copy of its locked limits (`signoff/channel.limits.toml`,
-`signoff/skim_core.limits.toml`). The third locked file,
-`signoff/front_end.limits.toml`, holds the rows of the front end once
-drawn; no configuration includes it yet, and its rows stand in
-signoff/pending. The last
+the specification's corners, on the extraction of all seven drawn cells),
+`signoff/front_end.toml` (kind analog: the seven drawn cells, DRC in
+KLayout's deck and Magic, LVS, one row on each front-end block on the
+extraction: input flatness, output noise, comparator offset, the reset
+reference's stability and the supply current, and a planted layout fault)
+and `signoff/skim_core.toml` (kind analog: the drawn sink and array, DRC,
+LVS, the flatness row and the trim span's two rows on the extraction, and
+the planted layout fault). Each includes an equal copy of its locked
+limits (`signoff/channel.limits.toml`, `signoff/front_end.limits.toml`,
+`signoff/skim_core.limits.toml`). The last
 line of each run is the verdict, and only **SIGNOFF PASS** is signed off.
 SIGNOFF OPEN means that everything that failed stands in `signoff/pending`,
 the list of rows not met yet and parts not built yet, each with its reason;
@@ -262,29 +229,24 @@ channel, and the reset test from X everywhere) and `flow` (flow/: the
 kit's stock OpenROAD flow, sky130hd, slow and fast Liberty, 5% derate).
 
 `.ci/run` installs what the project uses, runs `make test`, `make signoff`
-and `make review-runs` (the design review's block benches, which hold no
-row, at tt), and prints `signoff/pending`. With the 16 kHz frame clock, on
-a clean clone of 865d03c with an empty HOME on this project's 8-core
-machine, the whole of .ci/run took 945 s of wall time (16 minutes) and
-5,876 CPU-seconds (98 CPU-minutes); on two cores of it (a second clean
-clone, `.ci/run` under `taskset -c 0,1`, so signoff ran two simulations at
-a time, while the other six cores ran `make trim` and block benches for
-some minutes) it took 2,048 s of wall time (34 minutes, inside CI's 120) and
-3,906 CPU-seconds, SIGNOFF PASS on both configurations and the same figures
-in every row each time. A third clean-clone run on 8 cores at 9f28763
-(comments, docs and the main job's log reading changed since) gave the
-same figures in every row, in 1,125 s and 7,116 CPU-seconds. With the
-64 kHz clock the README's earlier runs
-had taken 1,138-1,371 s and 124-152 CPU-minutes on 8 cores (commits 7b53daf,
-35c53e3) and 3,813 s on two (3df52dc); a review's run of 8e0d067 on a
-machine about 2.2 times slower took 49 minutes and 338 CPU-minutes on 8
-cores. With every core busy each run costs more CPU than alone: the nine
-channel runs took 200-245 s of ngspice's analysis time each in the 8-core
-run above, 104-121 s in the two-core run, and `make trim` at tt 137
-CPU-seconds in all on six cores beside other runs.
+and `make review-runs` (the design review's block bench resetref, which
+holds no row, at tt), and prints `signoff/pending`. With every block drawn,
+on a clean clone of 07de5eb with an empty HOME on this project's 8-core
+machine, the whole of .ci/run took 2,537 s of wall time (42 minutes) and
+15,024 CPU-seconds (250 CPU-minutes), SIGNOFF PASS on the three
+configurations: over the issue's aim of 30 minutes on 8 cores, and not
+measured on two cores (listed in signoff/pending as ci_time). The nine
+channel runs took 452-503 s of ngspice's analysis time each with every core
+busy, against 200-245 s with the front end as schematics (CI at 865d03c,
+945 s wall and 98 CPU-minutes in all then; 2,048 s on two cores): the seven
+extractions' nodes and the extracted StrongARM's fast internal edges. The
+comparator bench now costs about 190 CPU-s a corner (70 before), and the
+front end's configuration adds the frontend, noise, comparator, stability
+and supply benches at their corners.
 
-CPU ledger: one thread a run, CPU-seconds a run and the runs that CI
-makes. The channel, supply, agree, comparator, logic and flow lines are
+CPU ledger (the runs before the whole column was drawn; the lines that
+the drawing moved are said in the paragraph above): one thread a run,
+CPU-seconds a run and the runs that CI makes. The channel, supply, agree, comparator, logic and flow lines are
 from the 16 kHz clock (commits 6be9513 and 865d03c: `/usr/bin/time` around
 `signoff sim` of the bench, or ngspice's own count in the run's log where
 the line says CI); the rest from `/usr/bin/time` around `signoff sim` of
@@ -312,6 +274,8 @@ decks that the clock does not touch.
 
 ## Documents
 
+- `doc/design.md`: why each block is built and drawn as it is, a section a
+  block, and the model's equations.
 - `doc/datasheet.md`: the datasheet: pins, operating conditions, the
   characteristics over the corners and the main plots (`make plots`).
 - `doc/design_review.rst`: the reviews' findings (the plan's, the first

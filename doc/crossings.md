@@ -78,3 +78,20 @@ largest dip 217 mV; 303 CPU-seconds. The same run with the 64 kHz clock
 (commit 8e0d067's deck) had ended on 221 at 8.9 mV with DONE at 19.02 ms,
 in 377 CPU-seconds; with the first cut's comparator (commit 0fb2ef9) on
 221 at 0.9 mV.
+
+## The sink's start-up and loop with every block drawn (review G6)
+
+Run: `signoff sim signoff/crossings/crossings.toml startup|sink_loop
+--corner C` at commit fd49158 (the sink's follower tail at 203 kohm, the
+retuned trim divider; the benches hold skim_sink and mirror_array, both
+extracted). The other benches of `make crossings` were not run again on
+the drawn front end.
+
+| bench | figure | ss_cold_high_supply | ff_hot_low_supply | ff_hot_passives_high | ss_cold_passives_low |
+|---|---|---|---|---|---|
+| startup (row <= 100 us; review aim <= 80) | settle_us | 70.5 | 78.4 | 83.2 | 75.4 |
+| sink_loop (row >= 60 deg; review aim >= 66) | phase_margin_deg | 68.2 | 67.4 | 70.2 | 65.0 |
+
+Both rows hold at all four; the review's aims miss at ff_hot_passives_high
+(start-up) and ss_cold_passives_low (phase margin), the two ends of C_D's
+spread: listed in signoff/pending as review_g6_margins.

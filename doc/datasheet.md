@@ -7,17 +7,41 @@ integrates a bolometer's current for 2 ms on a 2 pF MIM node and removes its
 moves the node. A built-in successive-approximation search trims the skim in
 eight 2 ms frames on a shuttered pixel and returns the code on pins.
 
-Unless a row says otherwise, every figure is from `.ci/run` on a clean clone
-at commit 865d03c (2026-12-23, the 16 kHz frame clock): `signoff run` on
-signoff/channel.toml and signoff/skim_core.toml (both SIGNOFF PASS) and the
-review benches at tt; slow_cold and fast_hot of the review benches from
-`make review-runs REVIEW_CORNERS="slow_cold fast_hot"` in the same clone.
-"extracted" means the skimming core (skim_sink, mirror_array) simulated from
-its drawn layout's extraction with the other blocks' schematics;
-"schematic" the blocks' netlists with junction areas and estimated wire
-loads; "model" model/ over figures of transistor runs at the same corner.
-Corners: tt (1.8 V, 27 C); slow_cold (ss, 1.62 V, 0 C, resistors and
-capacitors high); fast_hot (ff, 1.98 V, 70 C, resistors and capacitors low).
+The figures with every block drawn and extracted are the README's
+(section Results: `.ci/run` on a clean clone at commit 07de5eb, SIGNOFF
+PASS on signoff/channel.toml, signoff/front_end.toml and
+signoff/skim_core.toml), with the sections "Driving VTGT in a row" and
+"Areas" below. The table of characteristics further down is still the one
+of commit 865d03c, when only the skimming core (skim_sink, mirror_array)
+was drawn and the other blocks were schematics with estimated wire loads;
+it is not yet rewritten for the drawn column. Corners: tt (1.8 V, 27 C);
+slow_cold (ss, 1.62 V, 0 C, resistors and capacitors high); fast_hot (ff,
+1.98 V, 70 C, resistors and capacitors low).
+
+## Driving VTGT in a row
+
+VTGT is each column's target and the gate of its direct-injection input,
+so a row's VTGT driver sees every column's DI gate and every column's
+strobe. From the CI run at 07de5eb (benches frontend and comparator of
+signoff/front_end.toml, every cell extracted):
+
+| figure | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| DI gate's capacitance on VTGT at 1 kHz, DET on its bolometer (pF a column) | 0.237 | 0.239 | 0.238 |
+| charge a strobe's rise draws from VTGT, within 1 us (fC) | 24.8 | 15.8 | 15.1 |
+| charge a strobe's fall draws from VTGT, within 1 us (fC; as much flows back) | 64.1 | 44.4 | 84.5 |
+| VTGT's dip at the fall, 10 kohm source, no DI gate (mV) | 343 | 225 | 456 |
+| VTGT's largest dip in the channel, over a run (mV) | 172-182 | 109-118 | 218-234 |
+
+The net charge of a strobe is under 1 fC: a strobe leaves no charge on the
+line, but its fall moves 44-85 fC each way within ~10 ns, after the
+decision. A softer fall was tried and taken back (doc/failures.md).
+
+## Areas
+
+| cell | di_input | skim_sink | mirror_array | integrator | strongarm | reset_ref | bias | column |
+|---|---|---|---|---|---|---|---|---|
+| area (um2, signoff's CELL.area_um2) | 1,383 | 6,978 | 35,590 | 1,487 | 1,778 | 14,336 | 555 | 62,108 |
 
 ## Blocks
 
