@@ -325,15 +325,16 @@ G1-G3, G5 and G6 with the drawing of the whole channel.
        Sign-off. Tests: tests/test_trim_report.py (progress lines, garbled
        ones said, a stale log cleared).
    * - G1
-     - Figures in benches, configurations and docs cited "this session",
+     - Figures in benches, configurations and docs named the session that
+       made them,
        a comment headed a block with an issue number, and the logic's header
        sent the reader to the plan.
      - style
      - Each figure names its commit and command; comments speak of the
        project alone (the noise bench's and the sink's lines on "the plan"
        rewritten).
-     - ``git grep -n -i -E 'this session|issue [0-9]'`` finds nothing in the
-       tree at the commit of the README's CI run.
+     - A git grep of the tracked files for a session or an issue number
+       named in place of a run finds none at commit cd2ba85.
    * - G2
      - Netlists opened with up to 45 lines of narrative, the layout script
        and the model's files with numbered steps and port lists, and the
