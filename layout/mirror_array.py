@@ -2,7 +2,7 @@
 
 from prims import (
     Drawing, GATE_CONT, SDH, cut_array, gate_contacts, hwire, li_m1_strip,
-    mos, stack, vwire)
+    mos, stack, vwire, left_edge)
 
 
 # The common-centroid grid of netlist/mirror_array.spice, written out: 5 rows
@@ -179,18 +179,9 @@ def draw():
         if (k, g) == (0, "up"):
             items.append((xleft - 0.5, max(x0.values()) + 0.5, "VG", []))
         items.sort()
-        tracks = []   # last hi on each track
-        out = []
-        for lo, hi, n, xs in items:
-            for t, last in enumerate(tracks):
-                if lo > last + 0.8:
-                    tracks[t] = hi
-                    break
-            else:
-                tracks.append(hi)
-                t = len(tracks) - 1
-            out.append((t, lo, hi, n, xs))
-        segs[(k, g)] = (len(tracks), out)
+        out = [(t, lo, hi, n, xs) for t, (lo, hi, n, xs)
+               in zip(left_edge([(lo, hi) for lo, hi, _, _ in items]), items)]
+        segs[(k, g)] = (max([o[0] for o in out], default=-1) + 1, out)
 
     # ---- vertical placement (y grows upward; built from the top down)
     y = 0.0

@@ -568,3 +568,19 @@ def channel_geometry(d, stubs_b, stubs_t, ends, ybot, xvss, order):
 def fill_ystub(ystub, extra):
     for n, dct in extra.items():
         ystub.setdefault(n, {}).update(dct)
+
+
+def left_edge(spans, space=0.8):
+    """Tracks for sorted (lo, hi) spans, each on the lowest track whose last
+    span ends more than `space` before it; returns the track of each span."""
+    tracks, out = [], []
+    for lo, hi in spans:
+        for t, last in enumerate(tracks):
+            if lo > last + space:
+                tracks[t] = hi
+                break
+        else:
+            tracks.append(hi)
+            t = len(tracks) - 1
+        out.append(t)
+    return out

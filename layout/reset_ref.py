@@ -1,7 +1,7 @@
 """reset_ref: the reset reference's OTA, its divider of gain 1.4, Rz and the MIM above them."""
 
 from prims import (
-    Drawing, GATE_CONT, SDH, cut_array, gate_contacts, hwire, mim, mos,
+    Drawing, GATE_CONT, SDH, cut_array, gate_contacts, hwire, left_edge, mim, mos,
     ntap, ptap, res_high_po, stack, vwire)
 
 
@@ -217,18 +217,10 @@ def draw():
         lo = XL if net in PORTS else min(xs_)
         items.append((lo - 0.2, max(xs_) + 0.2, net))
     items.sort()
-    tracks = []
     tnet = {}
-    for lo, hi, net in items:
-        for t, last in enumerate(tracks):
-            if lo > last + 0.8:
-                tracks[t] = hi
-                break
-        else:
-            tracks.append(hi)
-            t = len(tracks) - 1
+    for t, (lo, hi, net) in zip(left_edge([(lo, hi) for lo, hi, _ in items]), items):
         tnet[net] = (t, lo, hi)
-    ntr = len(tracks)
+    ntr = max([t for t, _, _ in tnet.values()], default=-1) + 1
     ty = {net: YC0 + t * TRK for net, (t, lo, hi) in tnet.items()}
     for net, (t, lo, hi) in tnet.items():
         hwire(d, "met1", lo + 0.2, hi - 0.2, ty[net])
