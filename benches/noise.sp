@@ -30,9 +30,12 @@ noise: .noise of the skim path and of the input at INT, and of the reset level, 
 * with the half-LSB off, keeping a trial bit while the end level
 * V_RST - (I_skim - I_det) T / C stays above the 1.0 V target, with V_RST the
 * reset reference's own level (circuit R) and I_det the bolometer current.
-* The search's code with the half-LSB on is the run frame's trimmed code,
-* within half a step of the target; it is printed as `code`. The skim is
-* 42 + code/16 + 1/32 nA times the array's ratio to IREF, and the search
+* The search's code with the half-LSB on is the run frame's trimmed code;
+* the leg, about 0.4 LSB on the drawn array, lowers the kept code's end
+* level by about 0.4 step, so the run frame ends between about 0.4 step
+* below and 0.6 step above the target. The code is printed as `code`. The
+* skim is nominally 42 + code/16 + 1/32 nA times the array's ratio to
+* IREF, and the search
 * makes it ~55 nA + 0.40 V x C / 2 ms: runs for commit 7b53daf (extracted core)
 * found 224 at tt, 227 at slow_cold, 220 at fast_hot, inside the 214-228
 * that a 55 nA pedestal needs over the corners. INT held at 1.0 V sets the skim of the

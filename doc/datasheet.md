@@ -114,8 +114,13 @@ Edges during a search are ignored, and a new search needs TRIM low and a
 new rising edge, so a user who holds TRIM until DONE gets one search and a
 re-trim raised and dropped within a frame is never lost. A TRIM held high
 through RST_N asks for nothing. DONE rises at the boundary after the eighth
-search frame, when the kept code is applied with the half-LSB leg on: the
-run frame's end voltage then lies within half a step of the target.
+search frame, when the kept code is applied with the half-LSB leg on. The
+search keeps the largest code whose frame ends above the target, so that
+code's frame ends between the target and one step above it; the half-LSB
+leg (about 0.4 LSB on the drawn array) then lowers the run frame's end
+voltage by about 0.4 step, so it ends between about 0.4 step below and 0.6
+step above the target, plus the comparator's offset. In the CI run named
+at the top the largest error after trim was 30.1 mV (fast_hot, 50 nA).
 
 A search takes 17.5 ms (eight frames) after its boundary; from power-up
 with TRIM at 1.2 ms, DONE rose at 19.92 ms at every corner and pedestal
