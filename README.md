@@ -234,8 +234,16 @@ holds no row, at tt), and prints `signoff/pending`. With every block drawn,
 on a clean clone of 07de5eb with an empty HOME on this project's 8-core
 machine, the whole of .ci/run took 2,537 s of wall time (42 minutes) and
 15,024 CPU-seconds (250 CPU-minutes), SIGNOFF PASS on the three
-configurations: over the issue's aim of 30 minutes on 8 cores, and not
-measured on two cores (listed in signoff/pending as ci_time). The nine
+configurations. On a clean clone of 479d50e (the same netlists and
+benches, and GDS identical to 07de5eb's; the commits between change
+documents, comments and how layout/prims.py shares a primitive) with an
+empty HOME on an 8-core machine on 2026-12-24, it took 1,070 s (17.8
+minutes) and 99 CPU-minutes, and held to two cores on the same machine
+(`taskset -c 0,1 .ci/run`, where nproc gives 2) 2,866 s (47.8 minutes) and
+89 CPU-minutes, SIGNOFF PASS on the three configurations each time: within
+the project's aims of 30 minutes on 8 cores and 100 minutes on two, and
+within CI's 120. Machines differ by this much, so the 42 minutes above
+stand beside these. The nine
 channel runs took 452-503 s of ngspice's analysis time each with every core
 busy, against 200-245 s with the front end as schematics (CI at 865d03c,
 945 s wall and 98 CPU-minutes in all then; 2,048 s on two cores): the seven

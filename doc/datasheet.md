@@ -119,8 +119,9 @@ search keeps the largest code whose frame ends above the target, so that
 code's frame ends between the target and one step above it; the half-LSB
 leg (about 0.4 LSB on the drawn array) then lowers the run frame's end
 voltage by about 0.4 step, so it ends between about 0.4 step below and 0.6
-step above the target, plus the comparator's offset. In the CI run named
-at the top the largest error after trim was 30.1 mV (fast_hot, 50 nA).
+step above the target, plus the comparator's offset. The largest error
+after trim was 30.1 mV (fast_hot, 50 nA; extracted, bench channel, in the
+CI run named at the top).
 
 A search takes 17.5 ms (eight frames) after its boundary; from power-up
 with TRIM at 1.2 ms, DONE rose at 19.92 ms at every corner and pedestal
