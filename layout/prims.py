@@ -324,7 +324,8 @@ def native_nfet(d, x0, y0, w=5.0, l=0.9):
     gys = []
     for yc in (dy1 - 0.19 - 0.085, dy2 + 0.19 + 0.085):
         cb = cut_array(d, "licon", 0.17, 0.19, x0 + gx1 + 0.05, y0 + yc - 0.085, x0 + gx2 - 0.05, y0 + yc + 0.085)
-        b("npc", gx1 + 0.095, yc - 0.185, gx2 - 0.095, yc + 0.185)
+        # npc 0.1 um around the contacts (licon.15)
+        d.box("npc", cb[0] - 0.1, cb[1] - 0.1, cb[2] + 0.1, cb[3] + 0.1)
         d.box("li", cb[0] - 0.08, cb[1], cb[2] + 0.08, cb[3])
         gys.append(y0 + yc)
     return {"s": x0 + sx, "d": x0 + ddx, "gx": x0 + (gx1 + gx2) / 2, "gy": gys,

@@ -123,7 +123,8 @@ Results:
 | bias | 61.03 x 9.10 | 555 | sixteen identical units in one row between end dummies, the diode's chain symmetric about the row's centre and the outputs interleaved round it |
 | the column | | 62,108 | the sum of the seven; the routing between them is not drawn |
 
-Every cell has zero DRC errors in KLayout's deck and in Magic and matches
+Every cell has zero DRC errors in the kit's KLayout deck that `signoff`
+runs (sky130A_mr.drc: front end, back end and grid) and in Magic, and matches
 its schematic in LVS (signoff/skim_core.toml and signoff/front_end.toml).
 The planted layout faults are caught by LVS: one reference unit of the
 array drawn on the SUMX bus (tests/faults/array_unit_on_wrong_bus.patch)

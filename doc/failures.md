@@ -175,6 +175,15 @@ signoff/skim_core.toml` or `signoff extract` on the cell (runs for commit 4b093a
 - **res_high_po extracted 306.45 um long against 305.** Cause: Magic takes
   the resistor's length from the 66/13 marker, the body plus 2 x 0.08 um.
   Fix: the body drawn 0.16 um shorter.
+- **licon.15: the native follower's gate contacts had 0.09 um of npc
+  around them in x, against 0.1 um (the cells of commit bd9ee9e).** Found
+  by the kit's KLayout deck sky130A.lydrc with its front-end group on; the
+  deck that `signoff` runs has no licon.15 (its npc rule, licon.6, holds in
+  the core area only), and Magic passed it. Cause: the native nfet
+  primitive placed npc from the gate's edges, 0.095 um in, so it ended
+  inside the row of two contacts. Fix: npc drawn 0.1 um round the
+  contacts; the extracted skim_sink keeps the same devices and
+  capacitances.
 
 ## The channel run's CPU time (review F1)
 
