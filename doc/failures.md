@@ -183,7 +183,8 @@ signoff/skim_core.toml` or `signoff extract` on the cell (runs for commit 4b093a
   primitive placed npc from the gate's edges, 0.095 um in, so it ended
   inside the row of two contacts. Fix: npc drawn 0.1 um round the
   contacts; the extracted skim_sink keeps the same devices and
-  capacitances.
+  capacitances (`signoff extract signoff/skim_core.toml skim_sink` on the
+  cells of bd9ee9e and of the fix).
 
 ## The channel run's CPU time (review F1)
 
